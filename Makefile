@@ -1,0 +1,32 @@
+# ============================================================================
+# Makefile  azure-spin build, tests and channel runs
+# ============================================================================
+
+SIGNOFF  ?= signoff
+CONFIG   := signoff/hall_channel.toml
+PYTHON   ?= python3
+CORNER   ?= tt
+
+.PHONY: reading test unit signoff bench clean
+
+# one channel reading at +100 mT at the typical corner
+reading:
+	$(SIGNOFF) sim $(CONFIG) reading --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# one bench at one corner while designing: make bench BENCH=span CORNER=ss_cold
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+comparator_decision: StrongARM decision time and sign at 1 mV
+* ============================================================================
+* comparator_decision.sp  decision time and sign at +-1 mV
+* ============================================================================
+
+.include ../circuits/comparator.spice
+
+* ----------------------------------------------------------------------------
+* Supply and references
+* ----------------------------------------------------------------------------
+Vsupply  supply  0  PWL(0 0 5u {vdd})
+Rsupply  supply  vdd  1
+Vground  vss     0  0
+
+Vcommon  common  0  PWL(0 0 5u 0.6)
+
+* Sign toggles while the strobe is low, so every decision flips the latch.
+Vsign    sign    0  PULSE(1 -1 5.45u 1n 1n 499n 1u)
+
+* ----------------------------------------------------------------------------
+* Inputs through the integrator output impedance
+* ----------------------------------------------------------------------------
+Binp     inp_source  0  V = v(common) + 0.5m*v(sign)
+Binn     inn_source  0  V = v(common) - 0.5m*v(sign)
+Rinp     inp_source  inp  10k
+Rinn     inn_source  inn  10k
+Cinp     inp  0  0.5p
+Cinn     inn  0  0.5p
+Bkick_diff    kick_diff    0  V = v(inp) - v(inn) - v(inp_source) + v(inn_source)
+Bkick_common  kick_common  0  V = (v(inp) + v(inn))/2 - v(common)
+Bout          out          0  V = v(q) - v(qb)
+
+* ----------------------------------------------------------------------------
+* Strobe, 2 MHz, 20 ns high
+* ----------------------------------------------------------------------------
+Vstrobe_unit  strobe_unit  0  PULSE(0 1 5.2u 1n 1n 20n 500n)
+Bstrobe  strobe_source  0  V = v(strobe_unit)*v(supply)
+Rstrobe  strobe_source  strobe  50
+
+* ----------------------------------------------------------------------------
+* Device and loads
+* ----------------------------------------------------------------------------
+Xdut  vdd vss inp inn strobe q qb  comparator
+Cq    q   0  30f
+Cqb   qb  0  30f
+
+.tran 0.05n 6.8u 0 0.05n uic
+.save v(strobe) v(q) v(qb) v(inp) v(inn) v(kick_diff) v(kick_common) v(out) i(Vsupply)
+
+* ----------------------------------------------------------------------------
+* Measures in the second clock period
+* ----------------------------------------------------------------------------
+* positive input at 6.2 us, negative at 6.7 us
+.meas tran positive_q   trig v(strobe) val={vdd/2} rise=1 td=6.1u  targ v(q)  val={vdd/2} rise=1 td=6.1u
+.meas tran positive_qb  trig v(strobe) val={vdd/2} rise=1 td=6.1u  targ v(qb) val={vdd/2} fall=1 td=6.1u
+.meas tran negative_q   trig v(strobe) val={vdd/2} rise=1 td=6.6u  targ v(q)  val={vdd/2} fall=1 td=6.6u
+.meas tran negative_qb  trig v(strobe) val={vdd/2} rise=1 td=6.6u  targ v(qb) val={vdd/2} rise=1 td=6.6u
+.meas tran decision_ns  param='1e9*max(max(positive_q, positive_qb), max(negative_q, negative_qb))'
+
+.meas tran positive_out find v(out) at=6.24u
+.meas tran negative_out find v(out) at=6.74u
+.meas tran wrong_decisions param='(positive_out < 0 ? 1 : 0) + (negative_out > 0 ? 1 : 0)'
+
+* kickback on the inputs over the positive decision
+.meas tran kick_high      max v(kick_common) from=6.19u to=6.24u
+.meas tran kick_low       min v(kick_common) from=6.19u to=6.24u
+.meas tran kick_diff_high max v(kick_diff) from=6.19u to=6.24u
+.meas tran kick_diff_low  min v(kick_diff) from=6.19u to=6.24u
+.meas tran kickback_mv      param='1e3*max(abs(kick_high), abs(kick_low))'
+.meas tran kickback_diff_mv param='1e3*max(abs(kick_diff_high), abs(kick_diff_low))'
+
+.end
