@@ -14,8 +14,9 @@ Vground  vss     0  0
 
 Vcommon  common  0  PWL(0 0 5u 0.6)
 
-* Sign toggles while the strobe is low, so every decision flips the latch.
-Vsign    sign    0  PULSE(1 -1 5.45u 1n 1n 499n 1u)
+* Signs by strobe from 5.2 us: - - + + - -, so each sign is decided once
+* against the held opposite and once against itself.
+Vsign    sign    0  PULSE(-1 1 5.95u 1n 1n 999n 2u)
 
 * ----------------------------------------------------------------------------
 * Inputs through the integrator output impedance
@@ -41,32 +42,44 @@ Rstrobe  strobe_source  strobe  50
 * Device and loads
 * ----------------------------------------------------------------------------
 Xdut  vdd vss inp inn strobe q qb  comparator
+* phase logic gates, about 10 fF, and 20 fF of wire
 Cq    q   0  30f
 Cqb   qb  0  30f
 
-.tran 0.05n 6.8u 0 0.05n uic
+* The latch regenerates faster than a 0.1 ns step. Gear integration with a
+* tight truncation tolerance keeps the step below its time constant, or a
+* 1 mV decision can come out wrong in simulation.
+.options method=gear trtol=1
+.tran 0.05n 7.8u 0 0.05n uic
 .save v(strobe) v(q) v(qb) v(inp) v(inn) v(kick_diff) v(kick_common) v(out) i(Vsupply)
 
 * ----------------------------------------------------------------------------
-* Measures in the second clock period
+* Measures from the second clock period
 * ----------------------------------------------------------------------------
-* positive input at 6.2 us, negative at 6.7 us
+* flips at 6.2 us (+) and 7.2 us (-)
 .meas tran positive_q   trig v(strobe) val={vdd/2} rise=1 td=6.1u  targ v(q)  val={vdd/2} rise=1 td=6.1u
 .meas tran positive_qb  trig v(strobe) val={vdd/2} rise=1 td=6.1u  targ v(qb) val={vdd/2} fall=1 td=6.1u
-.meas tran negative_q   trig v(strobe) val={vdd/2} rise=1 td=6.6u  targ v(q)  val={vdd/2} fall=1 td=6.6u
-.meas tran negative_qb  trig v(strobe) val={vdd/2} rise=1 td=6.6u  targ v(qb) val={vdd/2} rise=1 td=6.6u
+.meas tran negative_q   trig v(strobe) val={vdd/2} rise=1 td=7.1u  targ v(q)  val={vdd/2} fall=1 td=7.1u
+.meas tran negative_qb  trig v(strobe) val={vdd/2} rise=1 td=7.1u  targ v(qb) val={vdd/2} rise=1 td=7.1u
 .meas tran decision_ns  param='1e9*max(max(positive_q, positive_qb), max(negative_q, negative_qb))'
 
-.meas tran positive_out find v(out) at=6.24u
-.meas tran negative_out find v(out) at=6.74u
-.meas tran wrong_decisions param='(positive_out < 0 ? 1 : 0) + (negative_out > 0 ? 1 : 0)'
+* repeats at 6.7 us (+) and 7.7 us (-)
+.meas tran flip_positive   find v(out) at=6.24u
+.meas tran repeat_positive find v(out) at=6.74u
+.meas tran flip_negative   find v(out) at=7.24u
+.meas tran repeat_negative find v(out) at=7.74u
+.meas tran wrong_decisions param='(flip_positive < 0 ? 1 : 0) + (repeat_positive < 0 ? 1 : 0) + (flip_negative > 0 ? 1 : 0) + (repeat_negative > 0 ? 1 : 0)'
 
-* kickback on the inputs over the positive decision
+* kickback on the inputs over the positive flip
 .meas tran kick_high      max v(kick_common) from=6.19u to=6.24u
 .meas tran kick_low       min v(kick_common) from=6.19u to=6.24u
 .meas tran kick_diff_high max v(kick_diff) from=6.19u to=6.24u
 .meas tran kick_diff_low  min v(kick_diff) from=6.19u to=6.24u
 .meas tran kickback_mv      param='1e3*max(abs(kick_high), abs(kick_low))'
 .meas tran kickback_diff_mv param='1e3*max(abs(kick_diff_high), abs(kick_diff_low))'
+
+* supply current over one clock period
+.meas tran supply_current avg i(Vsupply) from=6.2u to=7.2u
+.meas tran supply_ua      param='-1e6*supply_current'
 
 .end

@@ -6,7 +6,8 @@ offset_fold: zero-field readings at 0 and 5 mV of plate offset
 .include hall_plate.spice
 .include channel_sources.spice
 
-.option klu
+* gear, because trapezoidal steps across the latches gave wrong decisions
+.option klu method=gear trtol=3
 .param field = 0
 
 .control

@@ -27,9 +27,6 @@ vrefn_s refn_s 0      0.399
 vin     refp_s refn_s dc 0.022 ac 1
 rrefp   refp_s refp   100    noisy=0
 rrefn   refn_s refn   100    noisy=0
-vplate  pl_s   0      0.41
-rplp    pl_s   plate_p 100   noisy=0
-rpln    pl_s   plate_n 100   noisy=0
 
 ibo     ibo    0      10u
 rbo     ibo    0      1meg   noisy=0
@@ -62,11 +59,9 @@ xsw_rn  bot_n  phib refn   0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=
 xsw_tp  top_p  phib sum_p  0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xsw_tn  top_n  phib sum_n  0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* sampling switches off
-xsw_pp  bot_p  phia plate_p 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xsw_pn  bot_n  phia plate_n 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xsw_cp  top_p  phia vcmi   0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xsw_cn  top_n  phia vcmi   0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* The open sampling switches are left out. In a static .noise run the
+* channel noise of an open switch at 125 C integrates on the summing node
+* for seconds, which a 500 ns transfer phase never sees.
 
 * second integrator's sampling caps, CMFB wiring
 xcl_p   outp   0       sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=6
@@ -76,13 +71,14 @@ xcl_n   outn   0       sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=6
 * DC paths for the operating point
 * ----------------------------------------------------------------------------
 * The summing nodes and the CMFB control node are only capacitive in a
-* static clock state. Noiseless resistors give them a DC level with corners
-* far below 100 Hz, and the control node follows the charge balance of the
-* switched-capacitor CMFB, V(ctrl) = VBN + output common mode - VCMO.
-rdc_p   sum_p  vcmi    1e10   noisy=0
-rdc_n   sum_n  vcmi    1e10   noisy=0
-rfb_p   sum_p  outn    1e11   noisy=0
-rfb_n   sum_n  outp    1e11   noisy=0
+* static clock state. Noiseless inductors tie the summing nodes to VCMI at DC
+* only, because a resistor large enough to leave the band alone loses the
+* operating point to junction leakage at 125 C. The differential operating
+* point relies on the symmetry of the circuit. The control node follows the
+* charge balance of the switched-capacitor CMFB,
+* V(ctrl) = VBN + output common mode - VCMO.
+ldc_p   sum_p  vcmi    1e9
+ldc_n   sum_n  vcmi    1e9
 ectl    ctl_dc 0 vol='v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcmo)'
 rctl    ctl_dc xota.ctrl 1e8  noisy=0
 

@@ -61,6 +61,10 @@ Cdclk   dclk   0  70f
 Bsel_a  sel_a  0  V = max(v(selap), v(selan))
 Bsel_b  sel_b  0  V = max(v(selbp), v(selbn))
 
+* The latch regenerates faster than a 0.1 ns step. Gear integration with a
+* tight truncation tolerance keeps the step below its time constant, or a
+* 1 mV decision can come out wrong in simulation.
+.options method=gear trtol=1
 .tran 0.1n 7.65u 0 0.2n uic
 .save v(q) v(phia) v(phib) v(phiae) v(phibe) v(sel_a) v(sel_b) v(drva) v(drvb) v(strobe) v(dout) v(dclk) i(Vsupply)
 
@@ -97,13 +101,14 @@ Bsel_b  sel_b  0  V = max(v(selbp), v(selbn))
 .meas tran width_b     trig v(strobe) val={vdd/2} rise=1 td=7.4u  targ v(strobe) val={vdd/2} fall=1 td=7.4u
 .meas tran strobe_width_ns param='1e9*min(width_a, width_b)'
 
-* bitstream, a rising bit after PHIA ends and a falling bit after PHIB ends
+* bitstream: DOUT leaves its old bit only after DCLK falls at the phase end,
+* and holds the new one before DCLK rises again
+.meas tran hold_a      trig v(dclk) val={vdd/2} fall=1 td=6.9u  targ v(dout) val={0.1*vdd} rise=1 td=6.9u
+.meas tran hold_b      trig v(dclk) val={vdd/2} fall=1 td=7.4u  targ v(dout) val={0.9*vdd} fall=1 td=7.4u
+.meas tran dout_hold_ns param='1e9*min(hold_a, hold_b)'
 .meas tran valid_a     trig v(dclk) val={vdd/2} rise=1 td=6.9u  targ v(dout) val={0.9*vdd} rise=1 td=6.9u
 .meas tran valid_b     trig v(dclk) val={vdd/2} rise=1 td=7.4u  targ v(dout) val={0.1*vdd} fall=1 td=7.4u
 .meas tran dout_valid_ns param='1e9*max(valid_a, valid_b)'
-.meas tran setup_a     trig v(dout) val={0.9*vdd} rise=1 td=6.9u  targ v(dclk) val={vdd/2} fall=1 td=6.9u
-.meas tran setup_b     trig v(dout) val={0.1*vdd} fall=1 td=7.4u  targ v(dclk) val={vdd/2} fall=1 td=7.4u
-.meas tran dout_setup_ns param='1e9*min(setup_a, setup_b)'
 
 * decision ahead of the next phase, so the select lines never glitch
 .meas tran decision_a  trig v(q)    val={vdd/2} rise=1 td=6.9u  targ v(phib) val={vdd/2} rise=1 td=6.9u

@@ -6,7 +6,8 @@ reading: one channel reading at +100 mT
 .include hall_plate.spice
 .include channel_sources.spice
 
-.option klu
+* gear, because trapezoidal steps across the latches gave wrong decisions
+.option klu method=gear trtol=3
 .param field = 100
 
 .control

@@ -6,7 +6,8 @@ ripple: +100 mT readings without and with a 50 mV square on the supply
 .include hall_plate.spice
 .include channel_sources.spice
 
-.option klu
+* gear, because trapezoidal steps across the latches gave wrong decisions
+.option klu method=gear trtol=3
 .param field = 100
 
 .control

@@ -6,7 +6,8 @@ span: readings at +100 and -100 mT, plate drive and supply power
 .include hall_plate.spice
 .include channel_sources.spice
 
-.option klu
+* gear, because trapezoidal steps across the latches gave wrong decisions
+.option klu method=gear trtol=3
 .param field = 100
 
 .control

@@ -8,37 +8,43 @@
 * Reference
 * ----------------------------------------------------------------------------
 * sized for 11 uA, the bench's 10 uA sink plus its 1 Mohm shunt
-xm_ref  IBO   IBO   VDD   VDD sky130_fd_pr__pfet_01v8 w=9.2 l=2   nf=1 as=2.668 ad=2.668 ps=18.98 pd=18.98
-xm_pr   vref  IBO   VDD   VDD sky130_fd_pr__pfet_01v8 w=8.4 l=2   nf=1 as=2.436 ad=2.436 ps=17.38 pd=17.38
-xm_nr   vref  vref  VSS   VSS sky130_fd_pr__nfet_01v8 w=8   l=6   nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
+xm_ref  IBO   IBO   VDD   VDD sky130_fd_pr__pfet_01v8     w=18.4  l=4     nf=1   as=5.336   ad=5.336   ps=37.38   pd=37.38
+xm_pr   vref  IBO   VDD   VDD sky130_fd_pr__pfet_01v8     w=16.8  l=4     nf=1   as=4.872   ad=4.872   ps=34.18   pd=34.18
+* long nfet mirror, its error only scales every current
+xm_nr   vref  vref  VSS   VSS sky130_fd_pr__nfet_01v8     w=8     l=6     nf=1   as=2.32    ad=2.32    ps=16.58   pd=16.58
 
 * ----------------------------------------------------------------------------
 * Current-source gate VBP
 * ----------------------------------------------------------------------------
 * a separate diode keeps the OTA gates off the IBO pin
-xm_np   VBP   vref  VSS   VSS sky130_fd_pr__nfet_01v8 w=8   l=6   nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
-* load replica, 10 uA
-xm_p    VBP   VBP   VDD   VDD sky130_fd_pr__pfet_01v8 w=7.6 l=2   nf=1 as=2.204 ad=2.204 ps=15.78 pd=15.78
+xm_np   VBP   vref  VSS   VSS sky130_fd_pr__nfet_01v8     w=8     l=6     nf=1   as=2.32    ad=2.32    ps=16.58   pd=16.58
+* load replica, narrowed so that the OTA runs at 0.40 mA
+xm_p    VBP   VBP   VDD   VDD sky130_fd_pr__pfet_01v8     w=15.7  l=4     nf=1   as=4.553   ad=4.553   ps=31.98   pd=31.98
 
 * ----------------------------------------------------------------------------
 * Cascode gates VBPC and VBNC
 * ----------------------------------------------------------------------------
 * narrow diode, about 0.3 V beyond the PMOS cascode gate-source voltage
-xm_npc  VBPC  vref  VSS   VSS sky130_fd_pr__nfet_01v8 w=8   l=6   nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
-xm_pc   VBPC  VBPC  VDD   VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1   nf=1 as=0.348 ad=0.348 ps=2.98  pd=2.98
+xm_npc  VBPC  vref  VSS   VSS sky130_fd_pr__nfet_01v8     w=8     l=6     nf=1   as=2.32    ad=2.32    ps=16.58   pd=16.58
+xm_pc   VBPC  VBPC  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42  l=1.5   nf=1   as=0.1218  ad=0.1218  ps=1.42    pd=1.42
 
-* narrow diode, about 0.28 V beyond the NMOS cascode gate-source voltage
-xm_pnc  VBNC  VBP   VDD   VDD sky130_fd_pr__pfet_01v8 w=8.4 l=2   nf=1 as=2.436 ad=2.436 ps=17.38 pd=17.38
-xm_nc   VBNC  VBNC  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.1 l=2   nf=1 as=0.319 ad=0.319 ps=2.78  pd=2.78
+* narrow diode whose overdrive tracks the sinks' saturation voltage
+xm_pnc  VBNC  VBP   VDD   VDD sky130_fd_pr__pfet_01v8     w=16.8  l=4     nf=1   as=4.872   ad=4.872   ps=34.18   pd=34.18
+xm_nc   VBNC  VBNC  VSS   VSS sky130_fd_pr__nfet_01v8     w=1.6   l=2     nf=1   as=0.464   ad=0.464   ps=3.78    pd=3.78
 
 * ----------------------------------------------------------------------------
 * Sink gate VBN
 * ----------------------------------------------------------------------------
-* replica of one OTA output branch at 1/20 of the sink current, so that
-* the sinks match the tail and loads at the CMFB reference level
-xm_pl   vb_pl VBP   VDD   VDD sky130_fd_pr__pfet_01v8 w=8.4 l=2   nf=1 as=2.436 ad=2.436 ps=17.38 pd=17.38
-xm_pcr  VBN   VBPC  vb_pl VDD sky130_fd_pr__pfet_01v8 w=16  l=1   nf=1 as=4.64  ad=4.64  ps=32.58 pd=32.58
-xm_ncr  VBN   VBNC  vb_fd VSS sky130_fd_pr__nfet_01v8 w=12  l=2   nf=1 as=3.48  ad=3.48  ps=24.58 pd=24.58
-xm_sr   vb_fd VBN   VSS   VSS sky130_fd_pr__nfet_01v8 w=30  l=10  nf=1 as=8.7   ad=8.7   ps=60.58 pd=60.58
+* One OTA side at half its currents: a load with its cascode, half the tail
+* with an input device, and the cascoded sink they feed. The sinks then match
+* the tail and loads when the CMFB control sits at VBN, at every corner. The
+* 0.1 mA of this branch charges the 190 pF of sink gates on VBN within about
+* a microsecond at start-up, where a tenth took until 12 us.
+xm_pl   vb_pl VBP   VDD   VDD sky130_fd_pr__pfet_01v8     w=8.4   l=4     nf=1   as=2.436   ad=2.436   ps=17.38   pd=17.38 m=5
+xm_pcr  VBN   VBPC  vb_pl VDD sky130_fd_pr__pfet_01v8     w=8     l=1     nf=1   as=2.32    ad=2.32    ps=16.58   pd=16.58 m=5
+xm_tr   vb_tl VBP   VDD   VDD sky130_fd_pr__pfet_01v8     w=25.2  l=4     nf=1   as=7.308   ad=7.308   ps=50.98   pd=50.98 m=5
+xm_ir   vb_fd vb_fd vb_tl VDD sky130_fd_pr__pfet_01v8_lvt w=75    l=1.25  nf=1   as=21.75   ad=21.75   ps=150.58  pd=150.58 m=5
+xm_ncr  VBN   VBNC  vb_fd VSS sky130_fd_pr__nfet_01v8     w=9     l=2     nf=1   as=2.61    ad=2.61    ps=18.58   pd=18.58 m=5
+xm_sr   vb_fd VBN   VSS   VSS sky130_fd_pr__nfet_01v8     w=72    l=8     nf=1   as=20.88   ad=20.88   ps=144.58  pd=144.58 m=5
 
 .ends ota_bias

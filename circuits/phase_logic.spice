@@ -36,14 +36,14 @@ Xcapp vdd  y  vdd  vdd  sky130_fd_pr__pfet_01v8  w={cap} l=1   nf=1 as={cap*0.29
 
 * non-inverting delay
 .subckt phase_logic_delay a y vdd vss l=1 cap=2
-Xslow     a     slow  vdd vss  phase_logic_slow  wn=0.42 wp=1 l={l} cap={cap}
-Xrestore  slow  y     vdd vss  phase_logic_inv   wn=0.5  wp=1.2
+Xslow     a     slow  vdd vss  phase_logic_slow  wn=0.42 wp=1 l={l} cap={cap}   $ narrow, delay set by l and cap
+Xrestore  slow  y     vdd vss  phase_logic_inv   wn=0.5  wp=1.2   $ restores the slow edge
 .ends phase_logic_delay
 
 * AND gate driving 0.4 pF of switch gates
 .subckt phase_logic_driver a b y vdd vss
-Xnand   a   b   y1  vdd vss  phase_logic_nand2  wn=0.8 wp=0.8
-Xinv1   y1  y2      vdd vss  phase_logic_inv    wn=0.5 wp=1.2
+Xnand   a   b   y1  vdd vss  phase_logic_nand2  wn=0.8 wp=0.8    $ light load on Q and the phase nodes
+Xinv1   y1  y2      vdd vss  phase_logic_inv    wn=0.5 wp=1.2    $ taper of about 3 a stage
 Xinv2   y2  y3      vdd vss  phase_logic_inv    wn=1.5 wp=3.6
 Xinv3   y3  y       vdd vss  phase_logic_inv    wn=4   wp=10    $ 0.42 pF in under 2 ns at ss_cold
 .ends phase_logic_driver
@@ -56,7 +56,7 @@ Xinv3   y3  y       vdd vss  phase_logic_inv    wn=4   wp=10    $ 0.42 pF in und
 * ----------------------------------------------------------------------------
 * Clock input
 * ----------------------------------------------------------------------------
-Xclock_in    CLK      clock_b    VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
+Xclock_in    CLK      clock_b    VDD VSS  phase_logic_inv  wn=0.5 wp=1.2   $ light load on the clock line
 Xclock_buf   clock_b  clock_buf  VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
 
 * ----------------------------------------------------------------------------
@@ -70,54 +70,55 @@ Xset_b   clock_buf  PHIA  b_set  VDD VSS  phase_logic_nor2
 * ----------------------------------------------------------------------------
 * Phase A
 * ----------------------------------------------------------------------------
-Xgap_a     a_set    a_early   VDD VSS  phase_logic_delay  l=2 cap=5
-Xlead_a    a_early  a_main    VDD VSS  phase_logic_delay  l=1 cap=3
-Xlag_a     a_main   a_late    VDD VSS  phase_logic_delay  l=0.5 cap=1
+Xgap_a     a_set    a_early   VDD VSS  phase_logic_delay  l=2 cap=10    $ gap over 3 ns at ff, -40 C, 1.98 V, the fastest case
+Xlead_a    a_early  a_main    VDD VSS  phase_logic_delay  l=1 cap=3     $ early phase leads by over 1 ns in the fastest case
+Xlag_a     a_main   a_late    VDD VSS  phase_logic_delay  l=0.5 cap=1   $ early phase rises a little after the main phase
 
 * the last arriving input sits next to the output in every driver
 Xphia      a_main  VDD      PHIA   VDD VSS  phase_logic_driver
 Xphiae     a_late  a_early  PHIAE  VDD VSS  phase_logic_driver
-Xselbp     a_main  Q        SELBP  VDD VSS  phase_logic_driver
-Xselbn     a_main  QB       SELBN  VDD VSS  phase_logic_driver
+Xselbp     a_main  decision   SELBP  VDD VSS  phase_logic_driver
+Xselbn     a_main  decision_b SELBN  VDD VSS  phase_logic_driver
 
-Xdrvb      PHIA  DRVB  VDD VSS  phase_logic_inv  wn=1 wp=2.5
+Xdrvb      PHIA  DRVB  VDD VSS  phase_logic_inv  wn=1 wp=2.5   $ 0.12 pF in about 1 ns at ss_cold
 
 * ----------------------------------------------------------------------------
 * Phase B
 * ----------------------------------------------------------------------------
-Xgap_b     b_set    b_early   VDD VSS  phase_logic_delay  l=2 cap=5
+Xgap_b     b_set    b_early   VDD VSS  phase_logic_delay  l=2 cap=10
 Xlead_b    b_early  b_main    VDD VSS  phase_logic_delay  l=1 cap=3
 Xlag_b     b_main   b_late    VDD VSS  phase_logic_delay  l=0.5 cap=1
 
 Xphib      b_main  VDD      PHIB   VDD VSS  phase_logic_driver
 Xphibe     b_late  b_early  PHIBE  VDD VSS  phase_logic_driver
-Xselap     b_main  Q        SELAP  VDD VSS  phase_logic_driver
-Xselan     b_main  QB       SELAN  VDD VSS  phase_logic_driver
+Xselap     b_main  decision   SELAP  VDD VSS  phase_logic_driver
+Xselan     b_main  decision_b SELAN  VDD VSS  phase_logic_driver
 
 Xdrva      PHIB  DRVA  VDD VSS  phase_logic_inv  wn=1 wp=2.5
 
 * ----------------------------------------------------------------------------
-* Strobe
+* Strobe and decimator clock
 * ----------------------------------------------------------------------------
-* a pulse after each main phase falls, as long as the hold delay
-Xhold_a1   PHIA     a_hold1  VDD VSS  phase_logic_slow  wn=0.42 wp=1.5 l=4 cap=10
-Xhold_a2   a_hold1  a_hold2  VDD VSS  phase_logic_slow  wn=0.42 wp=1.5 l=4 cap=10
-Xhold_a3   a_hold2  a_hold_b VDD VSS  phase_logic_inv
-Xpulse_a   PHIA     a_hold_b pulse_a  VDD VSS  phase_logic_nor2
-
-Xhold_b1   PHIB     b_hold1  VDD VSS  phase_logic_slow  wn=0.42 wp=1.5 l=4 cap=10
-Xhold_b2   b_hold1  b_hold2  VDD VSS  phase_logic_slow  wn=0.42 wp=1.5 l=4 cap=10
-Xhold_b3   b_hold2  b_hold_b VDD VSS  phase_logic_inv
-Xpulse_b   PHIB     b_hold_b pulse_b  VDD VSS  phase_logic_nor2
-
-Xstrobe_or  pulse_a   pulse_b  strobe_n  VDD VSS  phase_logic_nor2  wn=1 wp=4
-Xstrobe     strobe_n  STROBE   VDD VSS  phase_logic_inv  wn=1 wp=2.5
-Xdclk       strobe_n  DCLK     VDD VSS  phase_logic_inv  wn=1 wp=2.5
+* The comparator decides only in the gap between the phases, so it is reset
+* before the next transfer moves y2. A decision held into the next transfer
+* was seen to flip there. DCLK falls as the strobe rises, while DOUT still
+* holds the previous decision.
+Xgap_nor   PHIA   PHIB    gap     VDD VSS  phase_logic_nor2  wn=1 wp=4
+Xstrobe1   gap    gap_b           VDD VSS  phase_logic_inv   wn=1 wp=2.5
+Xstrobe    gap_b  STROBE          VDD VSS  phase_logic_inv   wn=2 wp=5
+Xdclk      gap    DCLK            VDD VSS  phase_logic_inv   wn=1 wp=2.5
 
 * ----------------------------------------------------------------------------
-* Bitstream output
+* Decision buffers and bitstream output
 * ----------------------------------------------------------------------------
-Xdout1   Q       dout_b  VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
-Xdout2   dout_b  DOUT    VDD VSS  phase_logic_inv  wn=1   wp=2.5
+* The select drivers see the decision through two inverters, so their edges
+* never reach the set-reset latch of the comparator.
+Xhold_q1   Q            decision_n    VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
+Xhold_q2   decision_n   decision      VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
+Xhold_qb1  QB           decision_bn   VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
+Xhold_qb2  decision_bn  decision_b    VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
+
+Xdout1   decision    dout_b  VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
+Xdout2   dout_b  DOUT    VDD VSS  phase_logic_inv  wn=1   wp=2.5   $ 50 fF and wire
 
 .ends phase_logic

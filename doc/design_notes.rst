@@ -1,0 +1,120 @@
+=====================================
+azure-spin design notes
+=====================================
+
+Each note records a design failure met while building the channel, its cause
+and its fix. Figures name the run that showed them.
+
+1. Blocks
+=========
+
+1.1 Plate bias
+--------------
+
+**Standard-Vt mirror cannot run at ss, -40 C.** A DC sweep of pfet_01v8
+(W/L = 10/0.5) at ss, -40 C and 1.62 V gave 2 uA at 1.12 V of Vsg, so a 1 mA
+mirror with a cascode above it would need more than the supply. The mirror,
+its reference and the switched cascodes are pfet_01v8_lvt.
+
+**Cascode bias too low.** With a 1/4 um diode for VBC, VBC sat at 0.08 V at
+tt, the cascodes went into triode and the mirror took 0.81 V (operating point
+of plate_bias, spin_switch and the plate model at the three corners). The
+diode was widened to 8/1 um, which leaves 0.25 V across the mirror at ss,
+-40 C and keeps 0.977 mA with 0.42 V across mirror and cascode (DC sweep of
+V(H1) at ss, -40 C, 1.62 V).
+
+1.2 OTA and its bias
+--------------------
+
+**Output common mode off by up to 0.35 V.** The SC CMFB forces the output
+common-mode error to equal the offset of the control node from VBN, so any
+mismatch of sink, tail and load currents appears as common-mode error. VBN
+now comes from a cascoded replica of one OTA side, which gives +-4 mV at the
+three corners (OTA block runs).
+
+**DC gain of 58 to 64 dB at ff_hot with the outputs at 0.5 V.** The NMOS
+cascode and sink were near triode. Wider sinks, a VBNC diode whose overdrive
+tracks the sink's saturation voltage, 90/2 um cascodes and an input length of
+1.25 um gave 67.1 dB there.
+
+**Input noise of 5.6 uV rms.** The 1/f current of 6 um sinks dominated. The
+sinks are 8 um long and the loads and tail 4 um; ota1_noise gives 4.57 uV
+rms at tt.
+
+**Phase margin of 52 to 60 degrees.** Long sinks near saturation put about
+4 pF on the folding node. 4 pF of output load per side (MIM) moved the loop
+crossing well below the folding pole.
+
+**Outputs at the supply until 12 us after power-up.** VBN drives about
+190 pF of sink gates, and the replica that set it ran at a tenth of the OTA
+currents, 20 uA, so VBN rose by about 50 mV/us (channel run from 0 to 14 us
+at tt). Until the outputs came down the integrators kept collecting the plate
+signal with no working feedback, and the loop then spent up to 20 us with y2
+clipped near 1 V. The replica now runs at half the OTA currents (0.1 mA):
+VBN settles by 7.5 us and the loop is in its normal range from 15 us.
+
+**Slow common-mode settling.** Against about 5 pF of control gates, 0.5 pF
+sensing capacitors moved the control node by only a sixth of the output
+error. The sensing capacitors are now 2 pF and the switched ones 1 pF, with
+the output load capacitors cut from 4 to 2 pF, so the differential load and
+the phase margin are unchanged.
+
+**Open switches in the noise run.** At 125 C the channel noise of an open
+sampling switch, integrated on the summing node in a static .noise run, read
+18.9 uV, which a 500 ns phase never sees. ota1_noise leaves the open switches
+out and ties the summing nodes to VCMI through noiseless, DC-only inductors.
+
+1.3 Comparator and phase logic
+------------------------------
+
+**Inverted decision.** The first comparator netlist had Q on the wrong side
+of the input pair. It was found by tracing the polarity before the first run.
+
+**Early phase rose before the main phase at ff_hot.** A two-inverter lag on
+a lightly loaded node had a sharper edge than the loaded main phase. The lag
+is a small delay cell (about 0.25 ns).
+
+**Non-overlap gap of 1.8 ns at ff_hot.** The delays track process weakly and
+cold with a high supply is the fastest case. Longer delay cells give at least
+3.95 ns at ff, -40 C, 1.98 V (phase_timing).
+
+**Decision that depended on the held state.** Both latch outputs pass through
+about 0.8 V together while regenerating, where one output inverter loaded the
+latch by the state of the set-reset latch. Three buffer stages with the first
+skewed high, and a narrower tail, removed the dependence.
+
+**Decisions flipped in the next transfer.** The strobe stayed high for 40 ns,
+into the next phase, while the transfer moved y2 through zero. The latched
+StrongARM then flipped and the DAC of that phase used the wrong decision (14
+of 109 phases in a 60 us channel run at tt). The strobe is now high only in
+the gap between the phases, NOR(PHIA, PHIB), so the comparator is reset
+before any transfer starts.
+
+**DOUT sampled while it changed.** DCLK was the strobe, and a late decision
+left DOUT at 0.9 V at its falling edge, which the reading code rejected. DCLK
+is now OR(PHIA, PHIB): it falls at the end of each phase, when DOUT holds the
+decision of the previous phase end, and DOUT changes at least 0.74 ns later
+(phase_timing at ff_hot).
+
+2. Simulation
+=============
+
+**Wrong decisions from trapezoidal integration.** With trapezoidal steps of
+0.1 to 1 ns across the regeneration of the latch, a comparator alone at DC
+inputs of 0.62 V and 0.58 V gave Q low, and a 40 us channel run gave 15
+decisions against the sign of y2, some at several hundred mV. Gear
+integration gives none after start-up. With Gear at the default truncation
+tolerance a 1 ns step across a select-driver edge still upset the set-reset
+latch in 3 of 108 phases. Every channel deck runs Gear with trtol = 3, which
+showed no such event in 40 us at tt, at the cost of about twice the time
+points of the trapezoidal runs.
+
+**Reset never asserted in Icarus.** A reset declared with an initial value
+of 0 produces no falling edge, so the asynchronous reset never fired and the
+outputs stayed unknown. The decimator harness starts reset at 1 and pulses
+it low.
+
+**Icarus 13 traps.** $isunknown of a concatenation is true with every bit
+known, $fscanf with %d accepts x, and $finish prints a line that the reading
+code would reject. The harness tests each signal alone, reads each line with
+$fgets and accepts only 0 or 1, and ends with $finish(0).
