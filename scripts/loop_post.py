@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# loop_post.py  phase margin of a loop bench from its two records
+# loop_post.py  phase margin of a loop bench from its record
 # ============================================================================
 
 import argparse
@@ -54,7 +54,7 @@ def loop_points(folder, log_text, forward_node, return_node):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase margin of a loop bench.")
     parser.add_argument("--forward", default="feed", help="forward node pair, without its p/n")
-    parser.add_argument("--return", dest="returned", required=True, help="return node pair, without its p/n")
+    parser.add_argument("--return", dest="returned", default="ret", help="return node pair, without its p/n")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
