@@ -5,8 +5,8 @@ azure-spin design review
 The channel plan was reviewed before design work by reviewers who had only
 the specification and the plan. Each finding below held for the plan. The
 table gives its failing case, its severity, the fix and the test or run that
-covers it here, with the present result. Results name the sign-off run that
-made them (README, section 3).
+covers it here, with the present result. Results come from run 1 of .ci/run
+(README, section 5).
 
 1. Findings on the plan
 =======================
@@ -33,7 +33,7 @@ The first table holds the findings of the first review.
        arrays.
      - offset_fold, three seeds at each corner, schematic (extracted layout
        pending); model sweep pending
-     - see README table, row offset_fold
+     - met on the schematic: worst 0.144 mT at ss_cold
    * - 2
      - A standard-Vt PMOS input pair at 0.30 V input common mode needs about
        1.75 V of supply at ss, -40 C.
@@ -41,7 +41,7 @@ The first table holds the findings of the first review.
      - pfet_01v8_lvt input pairs in both OTAs and the comparator.
      - OTA operating point printed by ota1_loop and ota1_noise; span at
        ss_cold
-     - ss_cold tail node 1.135 V with 0.49 V across the tail (OTA block run)
+     - span at ss_cold -0.216 %; OTA1 tail node 0.98 V at tt in ota1_loop
    * - 3
      - A PMOS series switch in the plate path is below threshold at ss,
        -40 C, so the plate drive needs 1.47 to 1.72 V.
@@ -50,7 +50,7 @@ The first table holds the findings of the first review.
        needs 1.22 V.
      - span prints the plate current in each orientation and the mirror's
        Vsd at every corner
-     - see README table, rows iplate_a, iplate_b, mirror_vsd
+     - ss_cold: 1.010 mA in both orientations, mirror Vsd 0.250 V
    * - 4
      - Switches at 0.98 V and 0.80 V have no device strongly on at ss,
        -40 C, leaving 4 % of a DAC step unsettled.
@@ -58,7 +58,7 @@ The first table holds the findings of the first review.
      - Levels moved to VREFP/VREFN 0.421/0.399 V, VCMI 0.30 V, VCMO 0.60 V;
        every sampling, transfer and DAC switch is an nfet_01v8.
      - span at ss_cold; crossing runs of each block
-     - span at ss_cold: see README; crossing runs of the phase logic and
+     - span at ss_cold -0.216 %; crossing runs of the phase logic and
        comparator only (pending row crossings)
    * - 5
      - A stuck comparator gives +200 mT in both readings of a difference row,
@@ -91,14 +91,14 @@ The first table holds the findings of the first review.
        break.
      - ota1_loop and ota2_loop, which print their operating point; every
        channel run prints both output common-mode errors at 20 us
-     - see README table, rows ota1_phase_margin and ota2_phase_margin
+     - OTA1 71.1 to 78.3 degrees, OTA2 80.5 to 86.0 degrees
    * - 8
      - About 40 readings at up to 7 minutes each overran a 45 minute CI.
      - moderate
      - 39 readings planned at 3 minutes each.
      - the CI run records its wall time and the CPU time of one reading
-     - missed: a reading takes about 12 minutes of one core (pending row
-       reading_time)
+     - missed: 71.5 minutes for the CI run and 11.2 minutes of one core a
+       reading (pending rows ci_time and reading_time)
 
 2. Findings of the second review
 ================================
@@ -128,7 +128,8 @@ The second table holds the case found later by reading the plan.
      - test of the loop-gain code on a two-pole loop with a capacitive load
        on the driving side: analytic margin 45.13 degrees, combined 45.14,
        voltage alone 99.3; ota1_loop and ota2_loop print both margins
-     - test passes; loop figures in the README table
+     - test passes; voltage injection alone reads the channel's margins 5
+       to 20 degrees high
 
 3. Findings met in simulation
 =============================
@@ -163,4 +164,4 @@ The last table holds faults of the plan that showed only in channel runs.
      - The VBN replica runs at half the OTA currents, and the CMFB sensing
        capacitors are larger.
      - output common-mode errors at 20 us in every channel reading
-     - within 6 mV at tt (span)
+     - within 8.4 mV at 20 us at every corner (span)

@@ -37,7 +37,40 @@ A reading in mT is d dV / (S I), from the decimated value d in -1 to +1 after 51
 
 ## 3 Results
 
-RESULTS_TABLE
+The table gives every row of the locked limits with the figure measured at each corner where the row asks for it. Every figure comes from the one CI run of .ci/run on a clean clone (run 1, below), from transistor schematics in ngspice, with the estimated wire loads. No block is drawn yet, so no figure is extracted, and the model is not built.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| span_typical, span error (%) | -1 to 1 at tt | -0.221 | | | schematic | met |
+| span, span error (%) | -2 to 2, extracted first integrator | -0.221 | -0.216 | -0.191 | schematic | met on the schematic, layout pending |
+| offset_fold, zero shift (mT), worst of 3 seeds | at most 0.25, extracted | 0.105 | 0.144 | 0.079 | schematic | met on the schematic, layout pending |
+| ripple, shift of the +100 mT reading (mT) | at most 0.3 | 1.356 | 0.013 | 0.004 | schematic | missed at tt, pending |
+| ota1_phase_margin (deg) | at least 60, extracted | 76.3 | 78.3 | 71.1 | schematic | met on the schematic, layout pending |
+| ota1_noise, 100 Hz to 7.81 kHz (uV rms) | at most 6 at tt | 4.57 | | | schematic .noise, an estimate | met |
+| power (mW) | at most 6.5 at tt | 3.89 | 3.37 | 4.67 | schematic | met |
+| ota2_phase_margin (deg) | at least 60 | 82.7 | 86.0 | 80.5 | schematic | met |
+| model_agreement (mT) | at most 0.5 | | | | model | not built, pending |
+| decimator_bench, failures | 0 | | | | logic | not built, pending |
+| decimator_reset, unknown bits | 0 | | | | logic | not built, pending |
+| decimator setup and hold slack (ns) | at least 0 | | | | flow | not built, pending |
+| decimator_route, violations | 0 | | | | flow | not built, pending |
+| offset_sigma, sigma of 6 seeds (mV), stretch | at most 1 | 0.581 | | | schematic | met |
+| resolution (mT rms), stretch | at most 0.1 | | | | model | not built |
+
+The span bench also prints the plate drive, shown below for the same run. The plate current is the mean over the settled part of each phase.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| plate current, orientation A (mA) | 1.038 | 1.010 | 1.165 |
+| plate current, orientation B (mA) | 1.038 | 1.010 | 1.165 |
+| mirror Vsd (V) | 0.315 | 0.250 | 0.380 |
+| reading at +100 mT (mT) | 99.781 | 99.785 | 99.809 |
+| reading at -100 mT (mT) | -99.778 | -99.784 | -99.810 |
+| OTA1, OTA2 output common-mode error at 20 us (mV) | -5.2, -5.5 | -3.9, -4.2 | -7.6, -8.4 |
+| OTA1 loop crossing (MHz), margin by voltage injection alone (deg) | 16.1, 96.4 | 19.8, none inside the tones | 14.4, 90.7 |
+| OTA2 loop crossing (MHz), margin by voltage injection alone (deg) | 7.1, 87.3 | 9.2, 91.2 | 6.1, 85.0 |
+
+The loop benches combine a voltage and a current injection at the break by Middlebrook's formula. Voltage injection alone reads the margins 5 to 20 degrees high here, which is why it is printed only for comparison.
 
 ## 4 Sign-off
 
@@ -53,7 +86,7 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 | `make test` | the unit tests, then `signoff run` whole |
 | `bash .ci/run` | installs what the tests use, runs `make test` and prints the pending list |
 
-CI_TIMES
+Run 1 of .ci/run, on a clean clone with an empty HOME and the shared documents beside it on 8 cores, took 4287 s (71.5 minutes) and ended in SIGNOFF FAIL, because the ripple row was missed and not yet listed. It is listed now, so the same run ends in SIGNOFF OPEN; the whole CI was not run again after that change. The target of 45 minutes is missed by 26.5 minutes: the 36 channel readings of the span, offset_fold, ripple and offset_sigma benches take about 11 minutes of one core each. One channel reading took 11.2 minutes of one core at tt (the +100 mT reading of span in that run), against 3 minutes planned. The cost is Gear integration with a truncation tolerance of 3, which the comparator latch needs for correct decisions and which takes about 470 time points a microsecond.
 
 ## 6 Files
 
