@@ -118,3 +118,13 @@ it low.
 known, $fscanf with %d accepts x, and $finish prints a line that the reading
 code would reject. The harness tests each signal alone, reads each line with
 $fgets and accepts only 0 or 1, and ends with $finish(0).
+
+3. Open failures
+================
+
+**Ripple shift of 1.356 mT at tt.** In the first CI run the +100 mT reading at
+tt fell from 99.781 to 98.425 mT under the 50 mV square on the supply, while
+the mean plate current (1.0385 mA) and the reference difference (21.983 mV)
+did not move. The same bench gave 0.013 mT at ss_cold and 0.004 mT at
+ff_hot. The cause is not found yet. This is the first recorded attempt at the
+row.
