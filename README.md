@@ -86,7 +86,7 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 | `make test` | the unit tests, then `signoff run` whole |
 | `bash .ci/run` | installs what the tests use, runs `make test` and prints the pending list |
 
-Run 1 of .ci/run, on a clean clone with an empty HOME and the shared documents beside it on 8 cores, took 4287 s (71.5 minutes) and ended in SIGNOFF FAIL, because the ripple row was missed and not yet listed. It is listed now, so the same run ends in SIGNOFF OPEN; the whole CI was not run again after that change. The target of 45 minutes is missed by 26.5 minutes: the 36 channel readings of the span, offset_fold, ripple and offset_sigma benches take about 11 minutes of one core each. One channel reading took 11.2 minutes of one core at tt (the +100 mT reading of span in that run), against 3 minutes planned. The cost is Gear integration with a truncation tolerance of 3, which the comparator latch needs for correct decisions and which takes about 470 time points a microsecond.
+Run 1 of .ci/run, on a clean clone with an empty HOME and the shared documents beside it on 8 cores, took 4287 s (71.5 minutes) and ended in SIGNOFF FAIL, because the ripple row was missed and not yet listed. With ripple listed, run 2 of .ci/run on a clean clone took 4532 s (75.5 minutes), gave the same figures and ended in SIGNOFF OPEN with exit code 0. The target of 45 minutes is missed by 26.5 minutes: the 36 channel readings of the span, offset_fold, ripple and offset_sigma benches take about 11 minutes of one core each. One channel reading took 11.2 minutes of one core at tt (the +100 mT reading of span in that run), against 3 minutes planned. The cost is Gear integration with a truncation tolerance of 3, which the comparator latch needs for correct decisions and which takes about 470 time points a microsecond.
 
 ## 6 Files
 
