@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -116,6 +117,23 @@ class Record:
         return value, figures
 
 
+def run_costs(folder, labels):
+    """Accepted time points a microsecond and CPU seconds of each run, in deck order."""
+    log = Path(folder) / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise ReadingError(f"cannot read {log}: {error.strerror}") from None
+    points = re.findall(r"(?m)^Transient timepoints = (\d+)\s*$", text)
+    seconds = re.findall(r"(?m)^Transient analysis time = (\S+)\s*$", text)
+    if len(points) != len(labels) or len(seconds) != len(labels):
+        raise ReadingError(f"{log} gives the cost of {len(points)} runs, {len(labels)} expected")
+    run_us = RECORD_END * 1e6
+    for label, count, cpu in zip(labels, points, seconds):
+        print(f"{label}_points_per_us = {int(count) / run_us:.6g}")
+        print(f"{label}_cpu_s = {float(cpu):.6g}")
+
+
 def show(label, figures):
     for name, value in figures.items():
         print(f"{label}_{name} = {value:.6g}")
@@ -131,6 +149,7 @@ def span(folder):
     low, figures_low = negative.reading(field=-100.0)
     show("p100", figures_high)
     show("m100", figures_low)
+    run_costs(folder, ["p100", "m100"])
 
     # plate drive in each orientation, read in the settled part of phiA and phiB
     drive = {
@@ -169,6 +188,7 @@ def offset_fold(folder):
     shifted, figures_shifted = with_offset.reading()
     show("offset0", figures_zero)
     show("offset5", figures_shifted)
+    run_costs(folder, ["offset0", "offset5"])
 
     # a broken input path must not pass as a zero shift
     for record in (without, with_offset):
@@ -189,6 +209,7 @@ def ripple(folder):
     noisy, figures_noisy = rippled.reading(field=100.0)
     show("clean", figures_quiet)
     show("ripple", figures_noisy)
+    run_costs(folder, ["clean", "ripple"])
     print(f"reading_clean_mt = {quiet:.6f}")
     print(f"reading_ripple_mt = {noisy:.6f}")
     print(f"ripple_shift_mt = {abs(noisy - quiet):.6f}")
@@ -198,6 +219,7 @@ def offset_sigma(folder):
     record = Record(folder, "zero")
     value, figures = record.reading()
     show("zero", figures)
+    run_costs(folder, ["zero"])
     # back to the plate: the reading times S I, in mV
     print(f"reading_zero_mt = {value:.6f}")
     print(f"offset_mv = {value * 1e-3 * SENSITIVITY * figures['iplate_ma'] * 1e-3 * 1e3:.6f}")
@@ -206,6 +228,7 @@ def offset_sigma(folder):
 def one_reading(folder):
     value, figures = Record(folder, "reading").reading(field=100.0)
     show("reading", figures)
+    run_costs(folder, ["reading"])
     print(f"reading_mt = {value:.6f}")
 
 

@@ -34,6 +34,16 @@ FIELD_TOLERANCE_MT = 30.0
 LOGIC_LOW = 0.2
 LOGIC_HIGH = 0.8
 
+# DAC select lines of the channel, each set's VREFP select first
+SELECTS = {
+    "A": ("v(xdut.xcore.selap)", "v(xdut.xcore.selan)"),
+    "B": ("v(xdut.xcore.selbp)", "v(xdut.xcore.selbn)"),
+}
+# Part of each DCLK-high interval over which the selects must hold: the
+# selects rise with the phase and fall about a nanosecond before DCLK does.
+SELECT_AFTER_RISE = 20e-9
+SELECT_BEFORE_FALL = 5e-9
+
 
 class ReadingError(Exception):
     """A record that gives no valid reading."""
@@ -138,32 +148,97 @@ def measures(text, names):
 # ----------------------------------------------------------------------------
 # Bits and decimation
 # ----------------------------------------------------------------------------
-def sample_bits(time, dclk, dout, vdd, t_start=20e-6, count=RECORD_BITS):
-    time = np.asarray(time, dtype=float)
-    dclk = np.asarray(dclk, dtype=float)
-    dout = np.asarray(dout, dtype=float)
-    threshold = vdd / 2
+def crossings(time, values, threshold, falling):
+    """Interpolated instants at which values cross threshold in one direction."""
+    above = values >= threshold
+    if falling:
+        edge = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        edge = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - values[edge]) / (values[edge + 1] - values[edge])
+    return time[edge] + fraction * (time[edge + 1] - time[edge])
 
-    # Falling crossings of DCLK
-    above = dclk >= threshold
-    edge = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (threshold - dclk[edge]) / (dclk[edge + 1] - dclk[edge])
-    instant = time[edge] + fraction * (time[edge + 1] - time[edge])
+
+def bit_instants(time, dclk, vdd, t_start=20e-6, count=RECORD_BITS):
+    """Falling DCLK crossings after t_start, the decimator's sampling instants."""
+    instant = crossings(np.asarray(time, dtype=float),
+                        np.asarray(dclk, dtype=float), vdd / 2, falling=True)
     instant = instant[instant > t_start]
     if len(instant) < count:
         raise ReadingError(
             f"truncated record: {len(instant)} falling DCLK edges after "
             f"{t_start * 1e6:g} us, {count} needed")
-    instant = instant[:count]
+    return instant[:count]
 
-    level = np.interp(instant, time, dout)
+
+def sample_bits(time, dclk, dout, vdd, t_start=20e-6, count=RECORD_BITS):
+    time = np.asarray(time, dtype=float)
+    instant = bit_instants(time, dclk, vdd, t_start, count)
+    level = np.interp(instant, time, np.asarray(dout, dtype=float))
     unsure = (level > LOGIC_LOW * vdd) & (level < LOGIC_HIGH * vdd)
     if unsure.any():
         first = int(np.argmax(unsure))
         raise ReadingError(
             f"DOUT is {level[first]:.3f} V at bit {first} "
             f"(t = {instant[first] * 1e6:.4f} us), not a logic level")
-    return [int(bit) for bit in level > threshold]
+    return [int(bit) for bit in level > vdd / 2]
+
+
+def window_levels(time, values, start, end):
+    """Lowest and highest value over start..end, ends interpolated."""
+    inside = (time > start) & (time < end)
+    edges = np.interp([start, end], time, values)
+    chosen = np.concatenate([edges, values[inside]])
+    return float(chosen.min()), float(chosen.max())
+
+
+def check_decisions(time, dclk, selects, bits, vdd, t_start=20e-6):
+    """Each captured bit against the DAC reference of the transfer it ends.
+
+    DOUT at the DCLK fall that ends a phase holds the decision that selected
+    the reference of that phase's transfer, so exactly one select line must
+    be high through the phase: a VREFP select for a 1 and a VREFN select for
+    a 0, with sets A and B taking turns. selects maps each set to its VREFP
+    and VREFN select records.
+    """
+    time = np.asarray(time, dtype=float)
+    dclk = np.asarray(dclk, dtype=float)
+    falls = bit_instants(time, dclk, vdd, t_start, len(bits))
+    rises = crossings(time, dclk, vdd / 2, falling=False)
+    lines = {(name, sign): np.asarray(record, dtype=float)
+             for name, pair in selects.items()
+             for sign, record in zip((1, 0), pair)}
+
+    previous = None
+    for index, (bit, fall) in enumerate(zip(bits, falls)):
+        before = rises[rises < fall]
+        if not len(before):
+            raise ReadingError(f"no DCLK rise before bit {index}")
+        start = before[-1] + SELECT_AFTER_RISE
+        end = fall - SELECT_BEFORE_FALL
+        where = f"phase of bit {index} (t = {fall * 1e6:.4f} us)"
+        if end <= start:
+            raise ReadingError(f"DCLK high for too short a time in the {where}")
+
+        high = []
+        for key, record in lines.items():
+            low_level, high_level = window_levels(time, record, start, end)
+            if low_level > LOGIC_HIGH * vdd:
+                high.append(key)
+            elif high_level >= LOGIC_LOW * vdd:
+                raise ReadingError(
+                    f"select of set {key[0]} for VREF{'P' if key[1] else 'N'} "
+                    f"leaves its level in the {where}")
+        if len(high) != 1:
+            raise ReadingError(f"{len(high)} select lines high in the {where}")
+        name, sign = high[0]
+        if sign != bit:
+            raise ReadingError(
+                f"set {name} took VREF{'P' if sign else 'N'} but the captured "
+                f"bit is {bit} in the {where}")
+        if name == previous:
+            raise ReadingError(f"set {name} transfers twice running in the {where}")
+        previous = name
 
 
 def decimate(bits):
@@ -236,6 +311,10 @@ def reading(path, vdd, dv, iplate, ocm_errors, field=None, t_start=20e-6):
     time = next(iter(data.values()))
     bits = sample_bits(time, column(data, "v(dclk)"), column(data, "v(dout)"),
                        vdd, t_start=t_start, count=RECORD_BITS)
+    selects = {name: tuple(column(data, line) for line in pair)
+               for name, pair in SELECTS.items()}
+    check_decisions(time, column(data, "v(dclk)"), selects, bits, vdd,
+                    t_start=t_start)
 
     density = sum(bits) / len(bits)
     if not DENSITY_MIN <= density <= DENSITY_MAX:
@@ -268,7 +347,7 @@ def reading(path, vdd, dv, iplate, ocm_errors, field=None, t_start=20e-6):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Field reading in mT from an ngspice wrdata record.")
-    parser.add_argument("record", help="wrdata file with v(dclk) and v(dout)")
+    parser.add_argument("record", help="wrdata file with v(dclk), v(dout) and the DAC select lines")
     parser.add_argument("--vdd", type=float, required=True,
                         help="supply in V, logic threshold at half of it")
     parser.add_argument("--dv", type=float, required=True,

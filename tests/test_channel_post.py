@@ -19,7 +19,8 @@ BITS = 560
 NAMES = ["v(dclk)", "v(dout)", "v(vdd)", "v(vrefp)", "v(vrefn)", "v(vcmo)", "i(vsupply)",
          "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)",
          "i(v.xplate.vsense1)", "v(h2)", "v(h4)", "v(xdut.xcore.xint1.botap)", "v(xdut.xcore.xint1.botan)",
-         "i(v.xplate.vsense2)", "v(xdut.xcore.pmir)"]
+         "i(v.xplate.vsense2)", "v(xdut.xcore.pmir)",
+         "v(xdut.xcore.selap)", "v(xdut.xcore.selan)", "v(xdut.xcore.selbp)", "v(xdut.xcore.selbn)"]
 
 
 def write(folder, label, u, ocm=0.0, follow=(0.0, 0.0)):
@@ -41,10 +42,20 @@ def write(folder, label, u, ocm=0.0, follow=(0.0, 0.0)):
     late = time > 40e-6
     columns["v(xdut.xcore.xint1.botap)"] = columns["v(h2)"] + np.where(late, follow[1], follow[0])
     columns["v(xdut.xcore.xint1.botan)"] = columns["v(h4)"].copy()
+    for number, name in enumerate(NAMES[-4:], start=3):
+        columns[name] = rows[:, number]
     lines = ["time " + " ".join(NAMES)]
     lines += [" ".join(f"{value:.12e}" for value in [moment] + [columns[name][index] for name in NAMES])
               for index, moment in enumerate(time)]
     (folder / f"{label}.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_log(folder, runs):
+    """run.log with the cost lines that rusage prints after each run."""
+    lines = []
+    for points, seconds in runs:
+        lines += ["No. of Data Rows : 1000", f"Transient timepoints = {points}", f"Transient analysis time = {seconds}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
 def figures(capsys):
@@ -55,6 +66,7 @@ def figures(capsys):
 def test_span_known_answer(tmp_path, capsys):
     write(tmp_path, "p100", 0.495)
     write(tmp_path, "m100", -0.495)
+    write_log(tmp_path, [(138000, 240.5), (69000, 120.0)])
     assert channel_post.main(["span", "--folder", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["reading_p100_mt"] == pytest.approx(99.0, abs=0.05)
@@ -62,6 +74,19 @@ def test_span_known_answer(tmp_path, capsys):
     assert found["span_error_pct"] == pytest.approx(-1.0, abs=0.05)
     assert found["power_mw"] == pytest.approx(3.6, rel=1e-3)
     assert found["p100_iplate_ma"] == pytest.approx(1.0, rel=1e-6)
+    assert found["p100_points_per_us"] == pytest.approx(500.0)
+    assert found["m100_points_per_us"] == pytest.approx(250.0)
+    assert (found["p100_cpu_s"], found["m100_cpu_s"]) == (240.5, 120.0)
+
+
+@pytest.mark.parametrize("runs", [[], [(138000, 240.5)]])
+def test_missing_run_cost_fails(tmp_path, capsys, runs):
+    write(tmp_path, "p100", 0.495)
+    write(tmp_path, "m100", -0.495)
+    if runs:
+        write_log(tmp_path, runs)
+    assert channel_post.main(["span", "--folder", str(tmp_path)]) == 1
+    assert "span_error_pct" not in capsys.readouterr().out
 
 
 def test_span_sign_follows_the_field(tmp_path, capsys):
@@ -74,6 +99,7 @@ def test_span_sign_follows_the_field(tmp_path, capsys):
 def test_zero_shift_known_answer(tmp_path, capsys):
     write(tmp_path, "offset0", 0.0)
     write(tmp_path, "offset5", 0.01)
+    write_log(tmp_path, [(1, 1), (1, 1)])
     assert channel_post.main(["offset_fold", "--folder", str(tmp_path)]) == 0
     assert figures(capsys)["zero_shift_mt"] == pytest.approx(2.0, abs=0.05)
 
@@ -89,6 +115,7 @@ def test_bottom_plates_worst_miss_fails(tmp_path, capsys, follow):
 def test_bottom_plates_within_a_millivolt_pass(tmp_path, capsys):
     write(tmp_path, "offset0", 0.0, follow=(0.4e-3, -0.9e-3))
     write(tmp_path, "offset5", 0.01)
+    write_log(tmp_path, [(1, 1), (1, 1)])
     assert channel_post.main(["offset_fold", "--folder", str(tmp_path)]) == 0
     assert figures(capsys)["offset0_follow_mv"] == pytest.approx(-0.9, abs=1e-6)
 
@@ -118,6 +145,7 @@ def test_missing_column_fails(tmp_path, capsys):
 
 def test_offset_referred_to_the_plate(tmp_path, capsys):
     write(tmp_path, "zero", 0.02)
+    write_log(tmp_path, [(1, 1)])
     assert channel_post.main(["offset_sigma", "--folder", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["reading_zero_mt"] == pytest.approx(4.0, abs=0.05)

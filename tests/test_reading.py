@@ -92,7 +92,7 @@ def test_bits_taken_on_falling_edge(folder):
 def test_dout_between_levels_fails():
     rows = record_rows([1, 0, 1, 1])
     rows = [(time, dclk, 0.9 if time > 1.2e-6 else dout)
-            for time, dclk, dout in rows]
+            for time, dclk, dout, *_ in rows]
     time, dclk, dout = (list(column) for column in zip(*rows))
     with pytest.raises(ReadingError, match="logic level"):
         hall_reading.sample_bits(time, dclk, dout, VDD, t_start=0.0, count=4)
@@ -138,6 +138,59 @@ def test_reading_beyond_190mt_fails(record_100mt):
 ])
 def test_worst_abs(values, worst):
     assert hall_reading.worst_abs(values) == worst
+
+
+# ----------------------------------------------------------------------------
+# Decisions against the DAC selects
+# ----------------------------------------------------------------------------
+def selects_of(data):
+    return {name: tuple(data[line] for line in pair)
+            for name, pair in hall_reading.SELECTS.items()}
+
+
+def test_selects_that_agree_pass(record_100mt):
+    data = hall_reading.read_wrdata(record_100mt)
+    bits = hall_reading.sample_bits(data["time"], data["v(dclk)"],
+                                    data["v(dout)"], VDD)
+    hall_reading.check_decisions(data["time"], data["v(dclk)"],
+                                 selects_of(data), bits, VDD)
+
+
+# bit 100 of the reading ends a set A transfer, bit 101 a set B one
+@pytest.mark.parametrize("phase, set_name", [(100, "A"), (101, "B")])
+def test_single_disagreement_fails(folder, phase, set_name):
+    bits = modulator_bits(0.5, LEAD_BITS + 520)
+    path = write_record(folder / f"flip_{phase}.wrdata",
+                        record_rows(bits, flipped={LEAD_BITS + phase}))
+    message = rf"set {set_name} took VREF[PN] but .* bit {phase} "
+    with pytest.raises(ReadingError, match=message):
+        hall_reading.reading(path, VDD, DV, IPLATE, OCM, field=100.0)
+    result = run_cli(path, "--field", "100")
+    assert result.returncode == 1
+    assert "reading_mt" not in result.stdout
+    assert f"bit {phase} " in result.stderr
+
+
+def test_select_changing_inside_a_phase_fails(folder):
+    bits = modulator_bits(0.5, LEAD_BITS + 520)
+    rows = record_rows(bits)
+    # set A's selects swap over the second half of the phase of bit 200
+    late = 100e-9 + (LEAD_BITS + 200) * 500e-9 + 240e-9
+    index = next(number for number, row in enumerate(rows) if row[0] > late)
+    row = rows[index - 1]
+    rows[index - 1] = (*row[:3], row[4], row[3], *row[5:])
+    path = write_record(folder / "swap.wrdata", rows)
+    with pytest.raises(ReadingError, match="leaves its level .* bit 200 "):
+        hall_reading.reading(path, VDD, DV, IPLATE, OCM, field=100.0)
+
+
+def test_record_without_selects_fails(folder):
+    bits = modulator_bits(0.5, LEAD_BITS + 520)
+    path = write_record(folder / "no_selects.wrdata", record_rows(bits),
+                        names=["time", "v(dclk)", "v(dout)"])
+    with pytest.raises(ReadingError, match="no column v\\(xdut.xcore.selap\\)"):
+        hall_reading.reading(path, VDD, DV, IPLATE, OCM, field=100.0)
+    assert run_cli(path, "--field", "100").returncode == 1
 
 
 # ----------------------------------------------------------------------------

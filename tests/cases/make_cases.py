@@ -42,27 +42,50 @@ def sinc3_reference(bits, ratio=128):
     return outputs
 
 
-def record_rows(bits, vdd=1.8):
-    """Piecewise-linear DCLK and DOUT, DOUT changing 5 ns after DCLK rises."""
-    rows = [(0.0, 0.0, 0.0)]
+SELECT_NAMES = ["v(xdut.xcore.selap)", "v(xdut.xcore.selan)",
+                "v(xdut.xcore.selbp)", "v(xdut.xcore.selbn)"]
+SELECT_EARLY = 1e-9
+
+
+def select_levels(bit, index, vdd):
+    """Levels of SELAP, SELAN, SELBP and SELBN in the phase of bit index."""
+    levels = [0.0] * 4
+    first = 0 if index % 2 == 0 else 2
+    levels[first + (0 if bit else 1)] = vdd
+    return levels
+
+
+def record_rows(bits, vdd=1.8, flipped=()):
+    """Piecewise-linear DCLK, DOUT and DAC selects.
+
+    DOUT changes 5 ns after DCLK rises, and the select of the set that
+    transfers (A for even bits, B for odd ones) is high from the rise until
+    just before the fall. The phases listed in flipped take the other
+    reference.
+    """
+    idle = [0.0] * 4
+    rows = [(0.0, 0.0, 0.0, *idle)]
     level = 0.0
     for index, bit in enumerate(bits):
         rise = FIRST_RISE + index * PERIOD
         new = vdd if bit else 0.0
-        rows.append((rise, 0.0, level))
-        rows.append((rise + EDGE, vdd, level))
-        rows.append((rise + DOUT_DELAY, vdd, level))
-        rows.append((rise + DOUT_DELAY + EDGE, vdd, new))
-        rows.append((rise + HIGH, vdd, new))
-        rows.append((rise + HIGH + EDGE, 0.0, new))
+        taken = select_levels(bit != (index in flipped), index, vdd)
+        rows.append((rise, 0.0, level, *idle))
+        rows.append((rise + EDGE, vdd, level, *taken))
+        rows.append((rise + DOUT_DELAY, vdd, level, *taken))
+        rows.append((rise + DOUT_DELAY + EDGE, vdd, new, *taken))
+        rows.append((rise + HIGH - SELECT_EARLY - EDGE, vdd, new, *taken))
+        rows.append((rise + HIGH - SELECT_EARLY, vdd, new, *idle))
+        rows.append((rise + HIGH, vdd, new, *idle))
+        rows.append((rise + HIGH + EDGE, 0.0, new, *idle))
         level = new
     return rows
 
 
-def write_record(path, rows):
+def write_record(path, rows, names=None):
     """wrdata layout of ngspice with wr_singlescale and wr_vecnames."""
-    lines = [f"{'time':<24}{'v(dclk)':<24}{'v(dout)':<24}"]
-    lines += [f" {time:.12e}  {dclk:.12e}  {dout:.12e}"
-              for time, dclk, dout in rows]
+    names = names or ["time", "v(dclk)", "v(dout)"] + SELECT_NAMES
+    lines = ["".join(f"{name:<24}" for name in names)]
+    lines += ["".join(f" {value:.12e} " for value in row[:len(names)]) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
