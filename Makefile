@@ -7,7 +7,7 @@ CONFIG   := signoff/hall_channel.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: reading test unit signoff bench clean
+.PHONY: reading test unit signoff bench crossings clean
 
 # one channel reading at +100 mT at the typical corner
 reading:
@@ -27,6 +27,11 @@ signoff:
 # one bench at one corner while designing: make bench BENCH=span CORNER=ss_cold
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# span at the vertices of the ranges and block benches at the crossings,
+# outside CI; writes doc/crossings.rst
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
