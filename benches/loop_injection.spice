@@ -5,7 +5,9 @@
 * feedback ports to fwdp/fwdn, and sets tone1 to tone5, cycles1 to cycles5
 * (a few settling and eight measured) and tick before including this file.
 * The bursts follow one another from 20.6 us, first as a series voltage and
-* then, shift later, as a current into the join.
+* then, shift later, as a current into the join. A common-mode current step
+* into the join follows 0.3 us after the last burst; the deck runs on for
+* about 1.5 us after it.
 
 .param start1 = 20.6u        end1 = {start1 + cycles1 / tone1}
 .param start2 = {end1}       end2 = {start2 + cycles2 / tone2}
@@ -32,6 +34,11 @@ Vforwardn feedn fwdn  0
 Bcurrentp 0 joinp I = amps * burst(time - shift)
 Bcurrentn 0 joinn I = -amps * burst(time - shift)
 
+* common-mode current step into both sides of the join after the bursts
+.param cm_start = {end5 + shift + 0.3u}   cm_amps = 1u
+Icommonp  0 joinp PULSE(0 {cm_amps} {cm_start} 1n 1n 1 2)
+Icommonn  0 joinn PULSE(0 {cm_amps} {cm_start} 1n 1n 1 2)
+
 * time points through the bursts, which no source of the channel would force
 Vtick     tick 0 PULSE(0 1 20.6u 0.1n 0.1n 0.05n {tick})
 Rtick     tick 0 1k
@@ -51,3 +58,4 @@ Rtick     tick 0 1k
 .csparam end4_s   = {end4}
 .csparam end5_s   = {end5}
 .csparam shift_s  = {shift}
+.csparam cm_start_s = {cm_start}

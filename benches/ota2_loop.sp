@@ -43,8 +43,8 @@ set wr_vecnames
 save v(feedp) v(feedn) v(retp) v(retn) i(vforwardp) i(vforwardn) i(vreturnp) i(vreturnn)
 + v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.xint2.xota.tail) v(xdut.xint2.xota.ctrl) v(y1p) v(y1n)
 
-tran 1n 37.2u 0 20n uic
-print tone1_hz tone2_hz tone3_hz tone4_hz tone5_hz end1_s end2_s end3_s end4_s end5_s shift_s
+tran 1n 39.1u 0 20n uic
+print tone1_hz tone2_hz tone3_hz tone4_hz tone5_hz end1_s end2_s end3_s end4_s end5_s shift_s cm_start_s
 
 * operating point at the hold
 let out_cm    = (v(retp) + v(retn)) / 2

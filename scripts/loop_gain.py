@@ -118,6 +118,44 @@ def phase_margin(points):
 
 
 # ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+def step_response(time, values, start, window=200e-9, band=0.02):
+    """Step, overshoot (%) and settling time (s) of a record stepped at start.
+
+    The level before the step is the mean over window ahead of start and
+    the final level the mean over the last window of the record. Overshoot
+    is the furthest excursion beyond the final level as a share of the step,
+    and the settling time runs to the last instant outside band times the
+    step around the final level.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise ValueError("time and values must be equal 1-D records")
+    if start - window < time[0] or start + 2 * window > time[-1]:
+        raise ValueError(
+            f"record {time[0]:.4g} to {time[-1]:.4g} s does not hold the "
+            f"step at {start:.4g} s with {window:.3g} s on either side")
+    before = (time >= start - window) & (time < start)
+    after = time >= start
+    last = time >= time[-1] - window
+    if before.sum() < 2 or last.sum() < 2:
+        raise ValueError("too few points to take the levels around the step")
+    initial = float(values[before].mean())
+    final = float(values[last].mean())
+    step = final - initial
+    if abs(step) <= 1e-9 * max(1.0, abs(initial)):
+        raise ValueError("the record does not move at the step")
+
+    excursion = (values[after] - final) / step
+    overshoot = max(0.0, float(excursion.max())) * 100
+    outside = np.nonzero(np.abs(excursion) > band)[0]
+    settle = float(time[after][outside[-1]] - start) if len(outside) else 0.0
+    return step, overshoot, settle
+
+
+# ----------------------------------------------------------------------------
 # Records written by ngspice
 # ----------------------------------------------------------------------------
 def read_record(path):

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hall_reading import ReadingError, measures, read_wrdata  # noqa: E402
-from loop_gain import combine, injection_ratio, phase_margin, phasor  # noqa: E402
+from loop_gain import combine, injection_ratio, phase_margin, phasor, step_response  # noqa: E402
 
 TONES = 5
 MEASURED_CYCLES = 8
@@ -51,6 +51,17 @@ def loop_points(folder, log_text, forward_node, return_node):
     return points
 
 
+def common_mode_step(folder, log_text, return_node):
+    """Step, overshoot and settling of the output common mode after the common-mode current step."""
+    start = measures(log_text, ["cm_start_s"])["cm_start_s"]
+    record = read_wrdata(Path(folder) / "loop.txt")
+    for name in (f"v({return_node}p)", f"v({return_node}n)"):
+        if name not in record:
+            raise ReadingError(f"the record has no column {name}")
+    common = (record[f"v({return_node}p)"] + record[f"v({return_node}n)"]) / 2
+    return step_response(record["time"], common, start)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase margin of a loop bench.")
     parser.add_argument("--forward", default="feed", help="forward node pair, without its p/n")
@@ -67,6 +78,7 @@ def main(argv=None):
             print(f"gain_db_{tone / 1e6:g}mhz = {20 * np.log10(abs(gain)):.3f}")
             print(f"phase_deg_{tone / 1e6:g}mhz = {np.degrees(np.angle(gain)):.3f}")
         crossing, margin = phase_margin([(tone, gain) for tone, gain, _ in points])
+        step, overshoot, settle = common_mode_step(folder, log.read_text(errors="replace"), arguments.returned)
     except (ReadingError, ValueError, ZeroDivisionError, KeyError) as error:
         print(f"no loop gain: {error}", file=sys.stderr)
         return 1
@@ -76,6 +88,9 @@ def main(argv=None):
         print(f"voltage_only_margin_deg = {voltage_margin:.3f}")
     except ValueError:
         print("voltage injection alone gives no crossing inside the tones")
+    print(f"cm_step_mv = {step * 1e3:.4f}")
+    print(f"cm_overshoot_pct = {overshoot:.3f}")
+    print(f"cm_settle_ns = {settle * 1e9:.2f}")
     print(f"crossing_mhz = {crossing / 1e6:.4f}")
     print(f"phase_margin_deg = {margin:.3f}")
     return 0

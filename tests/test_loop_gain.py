@@ -157,3 +157,41 @@ def test_no_crossing_in_range_raises():
     above = [(freq, analytic_gain(freq)) for freq in (5e6, 1e7, 2e7)]
     with pytest.raises(ValueError):
         loop_gain.phase_margin(above)
+
+
+# ----------------------------------------------------------------------------
+# Common-mode step response
+# ----------------------------------------------------------------------------
+def second_order_step(damping, natural_hz, start, stop, size):
+    """Underdamped second-order step of size at start, from 0.6 V."""
+    time = np.linspace(0, stop, 200001)
+    omega = 2 * np.pi * natural_hz
+    damped = omega * np.sqrt(1 - damping ** 2)
+    late = np.clip(time - start, 0, None)
+    shape = 1 - np.exp(-damping * omega * late) * (
+        np.cos(damped * late) + damping / np.sqrt(1 - damping ** 2) * np.sin(damped * late))
+    return time, 0.6 + size * shape
+
+
+@pytest.mark.parametrize("size", [0.02, -0.04])
+def test_step_response_known_answer(size):
+    damping, natural, start = 0.5, 5e6, 1e-6
+    time, values = second_order_step(damping, natural, start, 3e-6, size)
+    step, overshoot, settle = loop_gain.step_response(time, values, start)
+
+    expected_overshoot = 100 * np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2))
+    after = time >= start
+    outside = np.abs(values[after] - 0.6 - size) > 0.02 * abs(size)
+    expected_settle = time[after][np.nonzero(outside)[0][-1]] - start
+
+    assert step == pytest.approx(size, rel=1e-3)
+    assert overshoot == pytest.approx(expected_overshoot, abs=0.2)
+    assert settle == pytest.approx(expected_settle, abs=2e-9)
+
+
+def test_step_response_needs_the_whole_step():
+    time, values = second_order_step(0.5, 5e6, 1e-6, 3e-6, 0.02)
+    with pytest.raises(ValueError, match="does not hold"):
+        loop_gain.step_response(time, values, 2.9e-6)
+    with pytest.raises(ValueError, match="does not move"):
+        loop_gain.step_response(time, np.full_like(time, 0.6), 1e-6)
