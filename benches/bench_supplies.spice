@@ -11,8 +11,10 @@
 * Supply, through 1 ohm
 * ----------------------------------------------------------------------------
 Vsupply   supply 0     PWL(0 0 5u {vdd})
-* ripple edges land 2 ns before the sampling instants of set A, four phases apart
-Vripple   rippled supply PULSE({-ripple / 2} {ripple / 2} 8.497u 2n 2n 1.998u 4u)
+* ripple_start is the start of the first rising ripple edge; the period is
+* four phases, so both edges land at the same point of set A's phases
+.param ripple_start = 8.497u
+Vripple   rippled supply PULSE({-ripple / 2} {ripple / 2} {ripple_start} 2n 2n 1.998u 4u)
 Rsupply   rippled VDD  1
 
 * ----------------------------------------------------------------------------

@@ -9,16 +9,27 @@ ripple: +100 mT readings without and with a 50 mV square on the supply
 
 .param field = 100
 
+* The middle of each ripple edge lands ripple_lead ahead of a fall of set A's
+* early phase, its sampling instant, as the clean run measures it.
+.param ripple_lead = 2n
+.csparam lead_s = {ripple_lead}
+.csparam half_vdd = {vdd / 2}
+
 .control
 set wr_singlescale
 set wr_vecnames
+set probes = ( $probes v(xdut.xcore.phiae) )
 save $probes
 
 tran 50n 276u 0 $step_max uic
 rusage tranpoints trantime
 wrdata clean.txt $probes
 
-alterparam ripple=50m
+meas tran sample_a_s when v(xdut.xcore.phiae)=$&half_vdd fall=1 td=8u
+let start = sample_a_s - lead_s - 1n
+echo ripple_start_s = $&start
+alterparam ripple_start = $&start
+alterparam ripple = 50m
 reset
 tran 50n 276u 0 $step_max uic
 rusage tranpoints trantime
