@@ -152,18 +152,4 @@ Xcmibn   topbn PHIBE VCMI  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.5
 Xsumbp   topbp PHIAE sumn  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xsumbn   topbn PHIAE sump  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* ----------------------------------------------------------------------------
-* Estimated wiring until the block is drawn
-* ----------------------------------------------------------------------------
-Cwsump   sump  VSS 60f
-Cwsumn   sumn  VSS 60f
-Cwbotap  botap VSS 40f
-Cwbotan  botan VSS 40f
-Cwbotbp  botbp VSS 40f
-Cwbotbn  botbn VSS 40f
-Cwtopap  topap VSS 30f
-Cwtopan  topan VSS 30f
-Cwtopbp  topbp VSS 30f
-Cwtopbn  topbn VSS 30f
-
 .ends integrator1

@@ -1,0 +1,560 @@
+#!/usr/bin/env python3
+# ============================================================================
+# integrator1.py  layout of the first integrator on sky130
+# ============================================================================
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
+}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+
+# cut, size, space, enclosure below, enclosure above
+CUTS = {
+    "li":   ("mcon", 0.17, 0.19, 0.08, 0.06),
+    "met1": ("via1", 0.15, 0.17, 0.085, 0.085),
+    "met2": ("via2", 0.20, 0.20, 0.085, 0.085),
+    "met3": ("via3", 0.20, 0.20, 0.09, 0.09),
+    "met4": ("via4", 0.80, 0.80, 0.19, 0.31),
+}
+PAD = {"li": 0.33, "met1": 0.32, "met2": 0.32, "met3": 0.5, "met4": 0.5, "met5": 1.6}
+
+GRID = 0.005
+SD = 0.5            # contacted source or drain between gates
+STRIP = 0.23        # met1 over a source or drain
+TRACK = 0.5         # met2 track
+TRACK_PITCH = 1.0
+STRAP = 0.5         # met3 strap
+BAND_OFFSET = 0.9
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("integrator1")
+
+
+# ----------------------------------------------------------------------------
+# Shapes
+# ----------------------------------------------------------------------------
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(
+        db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def wire(layer, x1, y1, x2, y2, width):
+    half = width / 2
+    box(layer, min(x1, x2) - half * (x1 == x2), min(y1, y2) - half * (y1 == y2),
+        max(x1, x2) + half * (x1 == x2), max(y1, y2) + half * (y1 == y2))
+
+
+def cuts(layer, x1, y1, x2, y2, size, space):
+    """Fill a box with cuts, centred, at least one each way."""
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+    bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            box(layer, x, y, x + size, y + size)
+
+
+def via(x, y, lower, upper, columns=1, rows=1):
+    """Cuts and pads from metal lower up to metal upper, centred on (x, y)."""
+    for level in METALS[METALS.index(lower):METALS.index(upper)]:
+        cut, size, space, below, above = CUTS[level]
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        for metal, enclosure in ((level, below), (METALS[METALS.index(level) + 1], above)):
+            half_x = max(width / 2 + enclosure, PAD[metal] / 2)
+            half_y = max(height / 2 + enclosure, PAD[metal] / 2)
+            box(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+        cuts(cut, x - width / 2, y - height / 2, x + width / 2, y + height / 2, size, space)
+
+
+def label(layer, text, x, y):
+    number, _ = LAYERS[layer]
+    top.shapes(layout.layer(number, 5)).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+# ----------------------------------------------------------------------------
+# Transistors
+# ----------------------------------------------------------------------------
+class Pin:
+    def __init__(self, x, net, y, toward):
+        self.x, self.net, self.y, self.toward = x, net, y, toward
+
+
+def fingers(x, edge, kind, width, length, gates, strips, up=True):
+    """Gates on one diffusion, strips[k] the net between gates k - 1 and k.
+
+    edge is the side of the diffusion where the source and drain strips
+    leave; the gate heads sit on the other side. Returns the met1 pins.
+    """
+    sign = 1 if up else -1
+    low, high = (edge, edge + width) if up else (edge - width, edge)
+    pitch = length + SD
+    right = x + len(gates) * pitch + SD
+    box("diff", x, low, right, high)
+    box("nsdm" if kind == "n" else "psdm", x - 0.125, low - 0.125, right + 0.125, high + 0.125)
+    pins = []
+
+    # sources and drains
+    for k, net in enumerate(strips):
+        centre = x + SD / 2 + k * pitch
+        cuts("licon", centre - 0.085, low + 0.1, centre + 0.085, high - 0.1, 0.17, 0.17)
+        box("li", centre - 0.085, low + 0.02, centre + 0.085, high - 0.02)
+        cuts("mcon", centre - 0.085, low + 0.1, centre + 0.085, high - 0.1, 0.17, 0.19)
+        box("met1", centre - STRIP / 2, low + 0.04, centre + STRIP / 2, high - 0.04)
+        pins.append(Pin(centre, net, edge + sign * 0.04, -sign))
+
+    # gates with their heads
+    far = edge + sign * width
+    for i, net in enumerate(gates):
+        centre = x + SD + i * pitch + length / 2
+        half = max(length / 2, 0.135)
+        box("poly", centre - length / 2, edge - sign * 0.15, centre + length / 2, far + sign * 0.2)
+        box("poly", centre - half, far + sign * 0.15, centre + half, far + sign * 0.55)
+        box("licon", centre - 0.085, far + sign * 0.25, centre + 0.085, far + sign * 0.42)
+        box("li", centre - 0.085, far + sign * 0.17, centre + 0.085, far + sign * 0.5)
+        box("mcon", centre - 0.085, far + sign * 0.25, centre + 0.085, far + sign * 0.42)
+        box("met1", centre - STRIP / 2, far + sign * 0.19, centre + STRIP / 2, far + sign * 0.48)
+        pins.append(Pin(centre, net, far + sign * 0.19, sign))
+    first = x + SD - 0.1 - max(0, 0.135 - length / 2)
+    last = right - SD + 0.1 + max(0, 0.135 - length / 2)
+    box("npc", first, far + sign * 0.15, last, far + sign * 0.52)
+    return pins
+
+
+def tap(x, edge, height, kind, net, up=True):
+    """A column of well or substrate ties, 0.5 um wide."""
+    sign = 1 if up else -1
+    low, high = (edge, edge + height) if up else (edge - height, edge)
+    box("tap", x, low, x + 0.5, high)
+    box("nsdm" if kind == "n" else "psdm", x - 0.125, low - 0.125, x + 0.625, high + 0.125)
+    centre = x + 0.25
+    cuts("licon", centre - 0.085, low + 0.12, centre + 0.085, high - 0.12, 0.17, 0.17)
+    box("li", centre - 0.085, low + 0.04, centre + 0.085, high - 0.04)
+    cuts("mcon", centre - 0.085, low + 0.12, centre + 0.085, high - 0.12, 0.17, 0.19)
+    box("met1", centre - STRIP / 2, low + 0.06, centre + STRIP / 2, high - 0.06)
+    return Pin(centre, net, edge + sign * 0.06, -sign)
+
+
+def sequence(islands, tap_every=None):
+    """The islands of a row with None where a column of ties goes."""
+    items = [None]
+    for index, island in enumerate(islands):
+        if tap_every and index and index % tap_every == 0:
+            items.append(None)
+        items.append(island)
+    return items + [None]
+
+
+def row_width(islands, gap=1.0, tap_every=None):
+    return sum(0.5 + gap if item is None else len(item[2]) * (item[1] + SD) + SD + gap
+               for item in sequence(islands, tap_every)) - gap
+
+
+class Row:
+    """Islands of fingers side by side, with columns of body ties between.
+
+    Each island is (width, length, gates, strips). A p row gets its own
+    nwell and body VDD, an n row body VSS. ring adds tie strips along both
+    long sides, for rows too long to reach a column within 15 um.
+    """
+
+    def __init__(self, x, edge, kind, islands, up=True, lvt=False, gap=1.0, ring=False, tap_every=None):
+        self.up, self.edge = up, edge
+        sign = 1 if up else -1
+        body, ties = ("VDD", "n") if kind == "p" else ("VSS", "p")
+        tallest = max(island[0] for island in islands)
+        far = edge + sign * tallest
+        below, above = (0.82, 1.27) if ring else (0, 0)
+        self.pins, cursor = [], x
+        for item in sequence(islands, tap_every):
+            if item is None:
+                self.pins.append(tap(cursor, edge - sign * below, tallest + below + above, ties, body, up))
+                cursor += 0.5 + gap
+                continue
+            width, length, gates, strips = item
+            start = cursor
+            self.pins += fingers(cursor, edge, kind, width, length, gates, strips, up)
+            cursor += len(gates) * (length + SD) + SD
+            if lvt:
+                box("lvtn", start - 0.18, edge - sign * 0.18, cursor + 0.18, edge + sign * (width + 0.18))
+            cursor += gap
+        self.left, self.right = x, cursor - gap
+        self.far = far + sign * 0.55
+        if ring:
+            for near, distant in ((edge - sign * 0.82, edge - sign * 0.35), (far + sign * 0.8, far + sign * 1.27)):
+                box("tap", x, near, self.right, distant)
+                box("nsdm" if ties == "n" else "psdm", x - 0.125, near - sign * 0.125, self.right + 0.125, distant + sign * 0.125)
+                middle = (near + distant) / 2
+                cuts("licon", x + 0.7, middle - 0.085, self.right - 0.7, middle + 0.085, 0.17, 0.25)
+                box("li", x, middle - 0.085, self.right, middle + 0.085)
+        if kind == "p":
+            box("nwell", x - 0.4, edge - sign * (below + 0.4), self.right + 0.4, far + sign * (above + 0.4))
+
+    def band(self, nets, gates, left, right):
+        """met2 tracks beside the row, nearest first, on the head side if gates."""
+        toward = (1 if self.up else -1) * (1 if gates else -1)
+        start = self.far if gates else self.edge
+        tracks, cursor = {}, start + toward * BAND_OFFSET
+        for net in nets:
+            tracks[net] = cursor + toward * TRACK / 2
+            wire("met2", left, tracks[net], right, tracks[net], TRACK)
+            cursor += toward * TRACK_PITCH
+        for pin in self.pins:
+            if pin.toward == toward and pin.net in tracks:
+                wire("met1", pin.x, pin.y, pin.x, tracks[pin.net] + toward * 0.16, STRIP)
+                via(pin.x, tracks[pin.net], "met1", "met2")
+        return tracks, cursor
+
+
+def band_height(nets):
+    return BAND_OFFSET + len(nets) * TRACK_PITCH
+
+
+def strap(x, ys, width=STRAP):
+    """A vertical met3 strap over met2 tracks, with a via down to each."""
+    wire("met3", x, min(ys), x, max(ys), width)
+    for y in ys:
+        via(x, y, "met2", "met3")
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitors
+# ----------------------------------------------------------------------------
+PLATE = 11.28       # met3 under an 11 um capm
+CHANNEL = 4.4       # between columns, for two groups' buses
+ROW_GAP = 1.5
+PITCH_X = PLATE + CHANNEL
+PITCH_Y = PLATE + ROW_GAP
+
+
+def mirror(px, side, a, b):
+    """x from a to b inside a plate at px, flipped for a left-hand unit."""
+    return (px + a, px + b) if side == "right" else (px + PLATE - b, px + PLATE - a)
+
+
+def unit(px, py, side):
+    """One unit with its tabs into the channel on side: (bottom bus x, y, top bus x, y).
+
+    The bottom tab leaves low and the top tab high, so neither crosses the
+    other plate's bus. The group on the far side of the channel mirrors them.
+    """
+    box("met3", px, py, px + PLATE, py + PLATE)
+    box("capm", px + 0.14, py + 0.14, px + PLATE - 0.14, py + PLATE - 0.14)
+    x1, x2 = mirror(px, side, PLATE - 0.1, PLATE + 1.2)
+    box("met3", x1, py + 1.0, x2, py + 3.0)
+    x1, x2 = mirror(px, side, 10.2, 11.0)
+    cuts("via3", x1, py + 8.2, x2, py + 9.8, 0.2, 0.2)
+    box("met4", x1, py + 8.2, x2, py + 9.8)
+    x1, x2 = mirror(px, side, 10.2, PLATE + 1.9)
+    box("met4", x1, py + 8.7, x2, py + 9.3)
+    bottom_bus, top_bus = (sum(mirror(px, side, offset, offset)) / 2 for offset in (PLATE + 0.6, PLATE + 1.65))
+    via(bottom_bus, py + 2.0, "met2", "met3", rows=2)
+    return bottom_bus, py + 2.0, top_bus, py + 9.0
+
+
+def dummy(px, py, outwards):
+    """A unit with both plates tied, through a flap of met3 on each outer side."""
+    box("met3", px, py, px + PLATE, py + PLATE)
+    box("capm", px + 0.14, py + 0.14, px + PLATE - 0.14, py + PLATE - 0.14)
+    middle = PLATE / 2
+    for index, outward in enumerate(outwards):
+        sign = 1 if outward in ("up", "right") else -1
+        if outward in ("up", "down"):
+            edge = py + PLATE * (outward == "up")
+            box("met3", px, edge, px + PLATE, edge + sign * 1.0)
+            flap = [(px + middle - 1, edge + sign * 0.4, px + middle + 1, edge + sign * 0.8),
+                    (px + middle - 1, edge - sign * 0.4, px + middle + 1, edge - sign * 0.8)]
+            cover = (px + middle - 1.1, edge - sign * 0.9, px + middle + 1.1, edge + sign * 0.9)
+        else:
+            edge = px + PLATE * (outward == "right")
+            box("met3", edge, py, edge + sign * 1.0, py + PLATE)
+            flap = [(edge + sign * 0.4, py + middle - 1, edge + sign * 0.8, py + middle + 1),
+                    (edge - sign * 0.4, py + middle - 1, edge - sign * 0.8, py + middle + 1)]
+            cover = (edge - sign * 0.9, py + middle - 1.1, edge + sign * 0.9, py + middle + 1.1)
+        if index == 0:
+            for area in flap:
+                cuts("via3", *area, 0.2, 0.2)
+            box("met4", *cover)
+
+
+def capacitors(x0, y0, grid, ring=True):
+    """grid[row][column] is (top net, bottom net, side), with a ring of dummies.
+
+    Row 0 is the lowest. Returns {(plate, net, x): [tab y]} of the buses,
+    with plate "top" on met4 and "bottom" on met2.
+    """
+    rows, columns = len(grid), len(grid[0])
+    buses = defaultdict(list)
+    for row in range(rows):
+        for column in range(columns):
+            px, py = x0 + column * PITCH_X, y0 + row * PITCH_Y
+            top_net, bottom_net, side = grid[row][column]
+            bottom_x, bottom_y, top_x, top_y = unit(px, py, side)
+            buses["bottom", bottom_net, bottom_x].append(bottom_y)
+            buses["top", top_net, top_x].append(top_y)
+    if ring:
+        for row in range(-1, rows + 1):
+            for column in range(-1, columns + 1):
+                if 0 <= row < rows and 0 <= column < columns:
+                    continue
+                px, py = x0 + column * PITCH_X, y0 + row * PITCH_Y
+                outwards = [side for side, outer in (("down", row < 0), ("up", row == rows), ("left", column < 0),
+                                                     ("right", column == columns)) if outer]
+                dummy(px, py, outwards)
+                if row in (-1, rows) and column < columns:
+                    box("met3", px + PLATE - 0.1, py + 4, px + PITCH_X + 0.1, py + 7)
+                if column in (-1, columns) and row < rows:
+                    box("met3", px + 4, py + PLATE - 0.1, px + 7, py + PITCH_Y + 0.1)
+    return buses
+
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+# Cs1 columns: the group on the left-hand channel, the one on the right, and
+# the parity of the rows that the left-hand group takes. Column 11 - c is
+# column c mirrored with sets A and B exchanged, so both sets see the same
+# neighbours and wiring, and each group has its centroid at the middle.
+CS_COLUMNS = [("ap", "bn", 0), ("bp", "an", 0), ("fp", "fn", 0), ("fn", "fp", 0), ("an", "bp", 0), ("bn", "ap", 0),
+              ("bp", "an", 1), ("ap", "bn", 1), ("fp", "fn", 1), ("fn", "fp", 1), ("bn", "ap", 1), ("an", "bp", 1)]
+CS_ROWS = 8
+CS_NETS = {"ap": ("topap", "botap"), "an": ("topan", "botan"), "bp": ("topbp", "botbp"), "bn": ("topbn", "botbn"),
+           "fp": ("sumn", "FBP"), "fn": ("sump", "FBN")}
+
+# OTA capacitors: compensation, CMFB sensing and the two switched sets
+OTA_COLUMNS = [[("OUTP", "VSS", "left")] * 2] * 2 + [[("ctrl", "OUTP", "left")] * 2] * 2 \
+    + [[("ar_p", "al_p", "left"), ("br_p", "bl_p", "right")]] * 2 + [[("ar_n", "al_n", "left"), ("br_n", "bl_n", "right")]] * 2 \
+    + [[("ctrl", "OUTN", "right")] * 2] * 2 + [[("OUTN", "VSS", "right")] * 2] * 2
+OTA_ROWS = 4
+
+
+def single(width, device):
+    """One-finger switch islands from (drain, gate, source) triples."""
+    return [(width, 0.15, [gate], [drain, source]) for drain, gate, source in device]
+
+
+def flipped(islands):
+    return [(width, length, gates[::-1], strips[::-1]) for width, length, gates, strips in islands[::-1]]
+
+
+def build():
+    x0 = 30.0
+    centre = x0 + (11 * PITCH_X + PLATE) / 2
+    rail_vss = x0 - PITCH_X - 1.6
+    rail_phase = rail_vss - 3.0
+    left, right = rail_phase - 1.0, 2 * centre - rail_phase + 1.0
+
+    def mirrored(x):
+        return 2 * centre - x
+
+    # ------------------------------------------------------------------------
+    # Bottom-plate switches
+    # ------------------------------------------------------------------------
+    set_a = single(4, [("botap", "PHIA", "INAP"), ("botap", "SELAP", "VREFP"), ("botap", "SELAN", "VREFN"),
+                       ("botan", "SELAN", "VREFP"), ("botan", "SELAP", "VREFN"), ("botan", "PHIA", "INAN")])
+    set_b = single(4, [("botbp", "PHIB", "INBP"), ("botbp", "SELBP", "VREFP"), ("botbp", "SELBN", "VREFN"),
+                       ("botbn", "SELBN", "VREFP"), ("botbn", "SELBP", "VREFN"), ("botbn", "PHIB", "INBN")])
+    islands = set_a + flipped(set_b)
+    gate_nets = ["SELAP", "SELBP", "SELAN", "SELBN", "PHIA", "PHIB"]
+    edge = band_height(gate_nets) + 4.55
+    bottom = Row(centre - row_width(islands, tap_every=6) / 2, edge, "n", islands, up=False, tap_every=6)
+    bottom_gates, _ = bottom.band(gate_nets, True, left, right)
+    bottom_nets = ["VREFP", "VREFN", "INAP", "INBP", "INAN", "INBN", "VSS", "botap", "botbp", "botan", "botbn", "FBP", "FBN"]
+    bottom_tracks, cursor = bottom.band(bottom_nets, False, left, right)
+
+    # ------------------------------------------------------------------------
+    # Cs1 and Cf1
+    # ------------------------------------------------------------------------
+    turn = cursor + 1.0
+    y0 = turn + 2.0 + PITCH_Y
+    grid = []
+    for row in range(CS_ROWS):
+        cells = []
+        for left_group, right_group, parity in CS_COLUMNS:
+            group, side = (left_group, "left") if (row + parity) % 2 == 0 else (right_group, "right")
+            cells.append((*CS_NETS[group], side))
+        grid.append(cells)
+    buses = capacitors(x0, y0, grid)
+    array_top = y0 + CS_ROWS * PITCH_Y + PLATE + 1.0
+
+    # ------------------------------------------------------------------------
+    # Top-plate switches
+    # ------------------------------------------------------------------------
+    # Each top-plate track of set A has the same two neighbours as its twin in
+    # set B, which is why the summing nodes and VCMI get two tracks each.
+    top_nets = ["sumn", "topap", "VCMI", "topbp", "sumn#2", "sump", "topan", "VCMI#2", "topbn", "sump#2", "VSS"]
+    edge = array_top + 1.5 + band_height(top_nets)
+    islands = single(2, [("topap", "PHIBE", "sumn"), ("topap", "PHIAE", "VCMI"), ("topan", "PHIAE", "VCMI"), ("topan", "PHIBE", "sump")])
+    islands += flipped(single(2, [("topbp", "PHIAE", "sumn"), ("topbp", "PHIBE", "VCMI"), ("topbn", "PHIBE", "VCMI"), ("topbn", "PHIAE", "sump")]))
+    plates = Row(centre - row_width(islands) / 2, edge, "n", islands, up=True)
+    top_tracks, _ = plates.band(top_nets, False, left, right)
+    phase_tracks, cursor = plates.band(["PHIAE", "PHIBE"], True, left, right)
+
+    # bus ends
+    for (plate, net, x), ys in buses.items():
+        if plate == "bottom":
+            wire("met2", x, max(ys), x, turn, TRACK)
+            strap(x, [turn, bottom_tracks[net]])
+        else:
+            wire("met4", x, min(ys), x, top_tracks[net], TRACK)
+            via(x, top_tracks[net], "met2", "met4")
+
+    # ------------------------------------------------------------------------
+    # OTA
+    # ------------------------------------------------------------------------
+    # input pair in ABBA order about one centroid, shorted dummies at the ends
+    pair_gates = ["sump" if finger % 4 in (0, 3) else "sumn" for finger in range(60)]
+    pair_strips = ["tail" if strip % 2 else ("foldn" if strip % 4 == 0 else "foldp") for strip in range(61)]
+    dummies = (25, 1.25, ["VDD", "VDD"], ["VDD"] * 3)
+    islands = [dummies, (25, 1.25, pair_gates, pair_strips), dummies]
+    nets = ["sump", "sumn", "VDD"]
+    edge = cursor + 0.5 + band_height(nets) + 0.55 + 25
+    pair = Row(centre - row_width(islands, 1.5) / 2, edge, "p", islands, up=False, lvt=True, gap=1.5, ring=True)
+    pair_gate_tracks, _ = pair.band(nets, True, left, right)
+    pair_tracks, cursor = pair.band(["tail", "foldn", "foldp", "VDD"], False, left, right)
+
+    # tail and loads on one diffusion, loads at the ends
+    pairs = ["topp", "topn"] + ["tail"] * 12 + ["topn", "topp"]
+    strips = ["VDD" if strip % 2 == 0 else pairs[strip // 2] for strip in range(33)]
+    islands = [(21, 4, ["VBP"] * 32, strips)]
+    nets = ["VDD", "tail", "topp", "topn"]
+    edge = cursor + 0.5 + band_height(nets)
+    loads = Row(centre - row_width(islands) / 2, edge, "p", islands, up=True, ring=True)
+    load_tracks, _ = loads.band(nets, False, left, right)
+    vbp_tracks, cursor = loads.band(["VBP"], True, left, right)
+
+    # PMOS cascodes
+    islands = [(20, 1, ["VBPC"] * 4, ["topp", "OUTP"] * 2 + ["topp"]), (20, 1, ["VBPC"] * 4, ["topn", "OUTN"] * 2 + ["topn"])]
+    nets = ["VDD", "topp", "topn", "OUTP", "OUTN"]
+    edge = cursor + 0.5 + band_height(nets)
+    pmos = Row(centre - row_width(islands, 4) / 2, edge, "p", islands, up=True, gap=4)
+    pmos_tracks, _ = pmos.band(nets, False, left, right)
+    vbpc_tracks, cursor = pmos.band(["VBPC"], True, left, right)
+
+    # NMOS cascodes
+    islands = [(15, 2, ["VBNC"] * 6, ["foldp", "OUTP"] * 3 + ["foldp"]), (15, 2, ["VBNC"] * 6, ["foldn", "OUTN"] * 3 + ["foldn"])]
+    nets = ["VSS", "foldp", "foldn", "OUTP", "OUTN"]
+    edge = cursor + 0.5 + band_height(nets)
+    nmos = Row(centre - row_width(islands, tap_every=1) / 2, edge, "n", islands, up=True, tap_every=1)
+    nmos_tracks, _ = nmos.band(nets, False, left, right)
+    vbnc_tracks, cursor = nmos.band(["VBNC"], True, left, right)
+
+    # sinks with their CMFB shares, two rows a side
+    sinks = []
+    for index, side in enumerate("ppnn"):
+        fold, up, shared = "fold" + side, index % 2 == 0, index in (0, 3)
+        islands = [(18, 8, ["VBN"] * 19, ["VSS" if strip % 2 == 0 else fold for strip in range(20)])]
+        islands += [(18, 8, ["ctrl"] * 2, ["VSS", fold, "VSS"])] * shared
+        islands = islands if index == 0 else flipped(islands)
+        gate_nets, sd_nets = ["VBN", "ctrl"][:1 + shared], ["VSS", fold]
+        x = centre - row_width(islands) / 2
+        if up:
+            edge = cursor + 0.5 + band_height(sd_nets)
+            sink = Row(x, edge, "n", islands, up=True, ring=True)
+            sd_tracks = sink.band(sd_nets, False, left, right)[0]
+            gate_tracks, cursor = sink.band(gate_nets, True, left, right)
+        else:
+            edge = cursor + 0.5 + band_height(gate_nets) + 0.55 + 18
+            sink = Row(x, edge, "n", islands, up=False, ring=True)
+            gate_tracks = sink.band(gate_nets, True, left, right)[0]
+            sd_tracks, cursor = sink.band(sd_nets, False, left, right)
+        sinks.append(sd_tracks | {"gate " + net: y for net, y in gate_tracks.items()})
+
+    # CMFB switches
+    set_a = single(1, [("al_p", "PHIA", "VCMO"), ("ar_p", "PHIA", "VBN"), ("al_p", "PHIB", "OUTP"), ("ar_p", "PHIB", "ctrl"),
+                       ("al_n", "PHIA", "VCMO"), ("ar_n", "PHIA", "VBN"), ("al_n", "PHIB", "OUTN"), ("ar_n", "PHIB", "ctrl")])
+    set_b = single(1, [("bl_p", "PHIB", "VCMO"), ("br_p", "PHIB", "VBN"), ("bl_p", "PHIA", "OUTP"), ("br_p", "PHIA", "ctrl"),
+                       ("bl_n", "PHIB", "VCMO"), ("br_n", "PHIB", "VBN"), ("bl_n", "PHIA", "OUTN"), ("br_n", "PHIA", "ctrl")])
+    islands = set_a + set_b
+    nets = ["PHIA", "PHIB"]
+    edge = cursor + 0.5 + band_height(nets) + 0.55 + 1
+    cmfb = Row(centre - row_width(islands, tap_every=4) / 2, edge, "n", islands, up=False, tap_every=4)
+    cmfb_phases, _ = cmfb.band(nets, True, left, right)
+    cmfb_nets = ["VCMO", "VBN", "ctrl", "al_p", "ar_p", "bl_p", "br_p", "al_n", "ar_n", "bl_n", "br_n", "OUTP", "OUTN", "VSS"]
+    cmfb_tracks, cursor = cmfb.band(cmfb_nets, False, left, right)
+
+    # compensation and CMFB capacitors
+    turn = cursor + 1.0
+    ota_x0 = centre - ((len(OTA_COLUMNS) - 1) * PITCH_X + PLATE) / 2
+    grid = [[column[row % 2] for column in OTA_COLUMNS] for row in range(OTA_ROWS)]
+    for (plate, net, x), ys in capacitors(ota_x0, turn + 1.5, grid, ring=False).items():
+        if plate == "bottom":
+            wire("met2", x, max(ys), x, turn, TRACK)
+            strap(x, [turn, cmfb_tracks[net]])
+        else:
+            wire("met4", x, max(ys), x, cmfb_tracks[net], TRACK)
+            via(x, cmfb_tracks[net], "met2", "met4")
+
+    # ------------------------------------------------------------------------
+    # Straps
+    # ------------------------------------------------------------------------
+    # summing nodes and VCMI over the middle of plate columns, clear of the buses
+    for column, net, tracks in ((2, "sumn", [top_tracks["sumn"], top_tracks["sumn#2"], pair_gate_tracks["sumn"]]),
+                                (3, "sump", [top_tracks["sump"], top_tracks["sump#2"], pair_gate_tracks["sump"]]),
+                                (4, "VCMI", [top_tracks["VCMI"], top_tracks["VCMI#2"]])):
+        x = x0 + column * PITCH_X + PLATE / 2
+        strap(x, tracks)
+        strap(mirrored(x), tracks)
+
+    # OTA nets in the margins, p side on the left
+    zone = min(x0, *(row.left for row in (pair, loads, pmos, nmos, sink, cmfb))) - 2.0
+    for side, place in (("p", lambda x: x), ("n", mirrored)):
+        joins = [("tail", [pair_tracks["tail"], load_tracks["tail"]]),
+                 ("VDD", [pair_gate_tracks["VDD"], pair_tracks["VDD"], load_tracks["VDD"], pmos_tracks["VDD"]]),
+                 ("top" + side, [load_tracks["top" + side], pmos_tracks["top" + side]]),
+                 ("fold" + side, [pair_tracks["fold" + side], nmos_tracks["fold" + side]]
+                  + [tracks["fold" + side] for tracks in sinks if "fold" + side in tracks]),
+                 ("OUT" + side.upper(), [pmos_tracks["OUT" + side.upper()], nmos_tracks["OUT" + side.upper()],
+                                         cmfb_tracks["OUT" + side.upper()]]),
+                 ("VBN", [tracks["gate VBN"] for tracks in sinks] + [cmfb_tracks["VBN"]]),
+                 ("ctrl", [tracks["gate ctrl"] for tracks in sinks if "gate ctrl" in tracks] + [cmfb_tracks["ctrl"]]),
+                 ("VSS", [top_tracks["VSS"], nmos_tracks["VSS"], cmfb_tracks["VSS"]] + [tracks["VSS"] for tracks in sinks])]
+        for index, (net, ys) in enumerate(joins):
+            strap(place(zone - 1.5 * index), ys)
+
+    # supply and phases along both sides
+    for x in (rail_vss, mirrored(rail_vss)):
+        strap(x, [bottom_tracks["VSS"], top_tracks["VSS"]], width=1.4)
+    strap(rail_phase, [bottom_gates["PHIA"], cmfb_phases["PHIA"]])
+    strap(mirrored(rail_phase), [bottom_gates["PHIB"], cmfb_phases["PHIB"]])
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+    ports = {"VDD": load_tracks, "VSS": top_tracks, "VCMI": top_tracks, "VCMO": cmfb_tracks,
+             "PHIAE": phase_tracks, "PHIBE": phase_tracks, "VBP": vbp_tracks, "VBPC": vbpc_tracks, "VBNC": vbnc_tracks,
+             "VBN": cmfb_tracks, "OUTP": cmfb_tracks, "OUTN": cmfb_tracks}
+    ports |= {net: bottom_gates for net in ("PHIA", "PHIB", "SELAP", "SELAN", "SELBP", "SELBN")}
+    ports |= {net: bottom_tracks for net in ("INAP", "INAN", "INBP", "INBN", "VREFP", "VREFN", "FBP", "FBN")}
+    for net, tracks in ports.items():
+        label("met2", net, left + 0.5, tracks[net])
+
+
+def main():
+    build()
+    root = Path(__file__).resolve().parent.parent
+    target = root / "build" / "gds" / "integrator1.gds"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
