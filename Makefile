@@ -7,11 +7,15 @@ CONFIG   := signoff/hall_channel.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: reading test unit signoff bench crossings clean
+.PHONY: reading layout test unit signoff bench crossings clean
 
 # one channel reading at +100 mT at the typical corner
 reading:
 	$(SIGNOFF) sim $(CONFIG) reading --corner $(CORNER)
+
+# drawn first integrator: build/gds/integrator1.gds
+layout:
+	$(PYTHON) layout/integrator1.py
 
 # ----------------------------------------------------------------------------
 # Tests
