@@ -44,6 +44,11 @@ SELECTS = {
 SELECT_AFTER_RISE = 20e-9
 SELECT_BEFORE_FALL = 5e-9
 
+# second integrator output, the comparator's input
+Y2 = ("v(xdut.y2p)", "v(xdut.y2n)")
+# beyond any comparator offset and kickback with mismatch
+DECISION_MARGIN_V = 0.040
+
 
 class ReadingError(Exception):
     """A record that gives no valid reading."""
@@ -241,6 +246,24 @@ def check_decisions(time, dclk, selects, bits, vdd, t_start=20e-6):
         previous = name
 
 
+def check_comparator(time, dclk, y2, bits, vdd, t_start=20e-6):
+    """Each decision against the sign of the y2 it was taken on.
+
+    The comparator decides in the gap after a DCLK fall, and the decimator
+    captures that decision at the next fall. Wherever y2 at a fall lies
+    beyond DECISION_MARGIN_V, the next bit must follow its sign.
+    """
+    time = np.asarray(time, dtype=float)
+    falls = bit_instants(time, dclk, vdd, t_start, len(bits))
+    level = np.interp(falls, time, np.asarray(y2, dtype=float))
+    for index in range(1, len(bits)):
+        taken_on = level[index - 1]
+        if abs(taken_on) > DECISION_MARGIN_V and bits[index] != int(taken_on > 0):
+            raise ReadingError(
+                f"bit {index} (t = {falls[index] * 1e6:.4f} us) is "
+                f"{bits[index]} on a y2 of {taken_on * 1e3:.1f} mV")
+
+
 def decimate(bits):
     with tempfile.TemporaryDirectory(prefix="sinc3_") as folder:
         folder = Path(folder)
@@ -315,6 +338,9 @@ def reading(path, vdd, dv, iplate, ocm_errors, field=None, t_start=20e-6):
                for name, pair in SELECTS.items()}
     check_decisions(time, column(data, "v(dclk)"), selects, bits, vdd,
                     t_start=t_start)
+    y2 = column(data, Y2[0]) - column(data, Y2[1])
+    check_comparator(time, column(data, "v(dclk)"), y2, bits, vdd,
+                     t_start=t_start)
 
     density = sum(bits) / len(bits)
     if not DENSITY_MIN <= density <= DENSITY_MAX:
@@ -347,7 +373,7 @@ def reading(path, vdd, dv, iplate, ocm_errors, field=None, t_start=20e-6):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Field reading in mT from an ngspice wrdata record.")
-    parser.add_argument("record", help="wrdata file with v(dclk), v(dout) and the DAC select lines")
+    parser.add_argument("record", help="wrdata file with v(dclk), v(dout), the DAC select lines and y2")
     parser.add_argument("--vdd", type=float, required=True,
                         help="supply in V, logic threshold at half of it")
     parser.add_argument("--dv", type=float, required=True,

@@ -33,7 +33,7 @@ def write(folder, label, u, ocm=0.0, follow=(0.0, 0.0)):
         "v(vrefp)": 0.421 * constant, "v(vrefn)": 0.399 * constant, "v(vcmo)": 0.6 * constant,
         "i(vsupply)": -2e-3 * constant,
         "v(xdut.y1p)": (0.61 + ocm) * constant, "v(xdut.y1n)": (0.59 + ocm) * constant,
-        "v(xdut.y2p)": 0.62 * constant, "v(xdut.y2n)": 0.58 * constant,
+        "v(xdut.y2p)": rows[:, 7], "v(xdut.y2n)": rows[:, 8],
         "i(v.xplate.vsense1)": 0.5e-3 * constant, "i(v.xplate.vsense2)": 0.5e-3 * constant,
         "v(xdut.xcore.pmir)": 1.6 * constant,
         "v(h2)": 0.41 * constant, "v(h4)": 0.40 * constant,

@@ -16,8 +16,8 @@ sys.path[:0] = [str(ROOT / "scripts"), str(CASES)]
 
 import hall_reading                                         # noqa: E402
 from hall_reading import ReadingError                       # noqa: E402
-from make_cases import (modulator_bits, record_rows,        # noqa: E402
-                        sinc3_reference, write_record)
+from make_cases import (SELECT_NAMES, modulator_bits,       # noqa: E402
+                        record_rows, sinc3_reference, write_record)
 
 VDD = 1.8
 DV = 0.022
@@ -181,6 +181,36 @@ def test_select_changing_inside_a_phase_fails(folder):
     rows[index - 1] = (*row[:3], row[4], row[3], *row[5:])
     path = write_record(folder / "swap.wrdata", rows)
     with pytest.raises(ReadingError, match="leaves its level .* bit 200 "):
+        hall_reading.reading(path, VDD, DV, IPLATE, OCM, field=100.0)
+
+
+# ----------------------------------------------------------------------------
+# Decisions against y2
+# ----------------------------------------------------------------------------
+def y2_levels(bits):
+    return [0.05 if bit else -0.05 for bit in bits[1:]] + [0.05]
+
+
+@pytest.mark.parametrize("size, fails", [(0.045, True), (-0.045, True), (0.035, False), (-0.035, False)])
+def test_decision_against_y2(folder, size, fails):
+    bits = modulator_bits(0.5, LEAD_BITS + 520)
+    levels = y2_levels(bits)
+    # the decision of bit 301 of the reading is taken on y2 at the end of bit 300
+    taken_on = LEAD_BITS + 300
+    levels[taken_on] = -abs(size) if bits[taken_on + 1] else abs(size)
+    path = write_record(folder / f"against_{size}.wrdata", record_rows(bits, y2_levels=levels))
+    if fails:
+        with pytest.raises(ReadingError, match=r"bit 301 .* on a y2 of"):
+            hall_reading.reading(path, VDD, DV, IPLATE, OCM, field=100.0)
+    else:
+        assert abs(hall_reading.reading(path, VDD, DV, IPLATE, OCM, field=100.0) - 100.0) < 0.2
+
+
+def test_record_without_y2_fails(folder):
+    bits = modulator_bits(0.5, LEAD_BITS + 520)
+    path = write_record(folder / "no_y2.wrdata", record_rows(bits),
+                        names=["time", "v(dclk)", "v(dout)"] + SELECT_NAMES)
+    with pytest.raises(ReadingError, match=r"no column v\(xdut.y2p\)"):
         hall_reading.reading(path, VDD, DV, IPLATE, OCM, field=100.0)
 
 

@@ -44,6 +44,9 @@ def sinc3_reference(bits, ratio=128):
 
 SELECT_NAMES = ["v(xdut.xcore.selap)", "v(xdut.xcore.selan)",
                 "v(xdut.xcore.selbp)", "v(xdut.xcore.selbn)"]
+Y2_NAMES = ["v(xdut.y2p)", "v(xdut.y2n)"]
+Y2_LEVEL = 0.05
+COMMON = 0.6
 SELECT_EARLY = 1e-9
 
 
@@ -55,36 +58,40 @@ def select_levels(bit, index, vdd):
     return levels
 
 
-def record_rows(bits, vdd=1.8, flipped=()):
-    """Piecewise-linear DCLK, DOUT and DAC selects.
+def record_rows(bits, vdd=1.8, flipped=(), y2_levels=None):
+    """Piecewise-linear DCLK, DOUT, DAC selects, Y2P and Y2N.
 
     DOUT changes 5 ns after DCLK rises, and the select of the set that
     transfers (A for even bits, B for odd ones) is high from the rise until
     just before the fall. The phases listed in flipped take the other
-    reference.
+    reference. y2 through the phase of bit k carries the sign of bit k + 1,
+    the decision taken on it, at Y2_LEVEL unless y2_levels gives it.
     """
+    if y2_levels is None:
+        y2_levels = [Y2_LEVEL if bit else -Y2_LEVEL for bit in bits[1:]] + [Y2_LEVEL]
     idle = [0.0] * 4
-    rows = [(0.0, 0.0, 0.0, *idle)]
+    rows = [(0.0, 0.0, 0.0, *idle, COMMON, COMMON)]
     level = 0.0
     for index, bit in enumerate(bits):
         rise = FIRST_RISE + index * PERIOD
         new = vdd if bit else 0.0
         taken = select_levels(bit != (index in flipped), index, vdd)
-        rows.append((rise, 0.0, level, *idle))
-        rows.append((rise + EDGE, vdd, level, *taken))
-        rows.append((rise + DOUT_DELAY, vdd, level, *taken))
-        rows.append((rise + DOUT_DELAY + EDGE, vdd, new, *taken))
-        rows.append((rise + HIGH - SELECT_EARLY - EDGE, vdd, new, *taken))
-        rows.append((rise + HIGH - SELECT_EARLY, vdd, new, *idle))
-        rows.append((rise + HIGH, vdd, new, *idle))
-        rows.append((rise + HIGH + EDGE, 0.0, new, *idle))
+        y2 = (COMMON + y2_levels[index] / 2, COMMON - y2_levels[index] / 2)
+        rows.append((rise, 0.0, level, *idle, *y2))
+        rows.append((rise + EDGE, vdd, level, *taken, *y2))
+        rows.append((rise + DOUT_DELAY, vdd, level, *taken, *y2))
+        rows.append((rise + DOUT_DELAY + EDGE, vdd, new, *taken, *y2))
+        rows.append((rise + HIGH - SELECT_EARLY - EDGE, vdd, new, *taken, *y2))
+        rows.append((rise + HIGH - SELECT_EARLY, vdd, new, *idle, *y2))
+        rows.append((rise + HIGH, vdd, new, *idle, *y2))
+        rows.append((rise + HIGH + EDGE, 0.0, new, *idle, *y2))
         level = new
     return rows
 
 
 def write_record(path, rows, names=None):
     """wrdata layout of ngspice with wr_singlescale and wr_vecnames."""
-    names = names or ["time", "v(dclk)", "v(dout)"] + SELECT_NAMES
+    names = names or ["time", "v(dclk)", "v(dout)"] + SELECT_NAMES + Y2_NAMES
     lines = ["".join(f"{name:<24}" for name in names)]
     lines += ["".join(f" {value:.12e} " for value in row[:len(names)]) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
