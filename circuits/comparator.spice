@@ -1,5 +1,5 @@
 * ============================================================================
-* comparator.spice  StrongARM latch with NAND set-reset latch
+* comparator.spice  StrongARM latch with a charge-held decision
 * ============================================================================
 
 .subckt comparator VDD VSS INP INN STROBE Q QB
@@ -35,34 +35,36 @@ Xreset_dn  dn    strobe_b VSS VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1
 * ----------------------------------------------------------------------------
 * Output buffers
 * ----------------------------------------------------------------------------
-* Three stages, the first with its threshold skewed high. outp and outn pass
-* together through about 0.8 V as they regenerate, and a buffer active there
-* loads the two sides by the state of Q, a hysteresis of about 2 mV at ff_hot.
-Xbuf_p1a   outp_b  outp   VDD VDD sky130_fd_pr__pfet_01v8      w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ threshold well above the regeneration common mode
-Xbuf_p1b   outp_b  outp   VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
-Xbuf_p2a   outp_d  outp_b VDD VDD sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ small fixed load on the first stage
-Xbuf_p2b   outp_d  outp_b VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
-Xset_p     set_b   outp_d VDD VDD sky130_fd_pr__pfet_01v8      w=1.2  l=0.15 nf=1 as=0.348 ad=0.348 ps=2.98  pd=2.98   $ drives one 2 um NAND input
-Xset_n     set_b   outp_d VSS VSS sky130_fd_pr__nfet_01v8      w=0.6  l=0.15 nf=1 as=0.174 ad=0.174 ps=1.78  pd=1.78
-
-Xbuf_n1a   outn_b  outn   VDD VDD sky130_fd_pr__pfet_01v8      w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
-Xbuf_n1b   outn_b  outn   VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
-Xbuf_n2a   outn_d  outn_b VDD VDD sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26  pd=2.26
-Xbuf_n2b   outn_d  outn_b VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
-Xclear_p   clear_b outn_d VDD VDD sky130_fd_pr__pfet_01v8      w=1.2  l=0.15 nf=1 as=0.348 ad=0.348 ps=2.98  pd=2.98
-Xclear_n   clear_b outn_d VSS VSS sky130_fd_pr__nfet_01v8      w=0.6  l=0.15 nf=1 as=0.174 ad=0.174 ps=1.78  pd=1.78
+* The first stage of each side has its threshold skewed high. outp and outn
+* rise together to about 0.8 V before they separate, and neither side may
+* reach the store until the latch has resolved.
+Xsetbuf_p  set_b   outp   VDD VDD sky130_fd_pr__pfet_01v8      w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ threshold well above the regeneration common mode
+Xsetbuf_n  set_b   outp   VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
+Xclrbuf_p  outn_b  outn   VDD VDD sky130_fd_pr__pfet_01v8      w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+Xclrbuf_n  outn_b  outn   VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
+Xclear_p   clear   outn_b VDD VDD sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26  pd=2.26
+Xclear_n   clear   outn_b VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
 
 * ----------------------------------------------------------------------------
-* NAND set-reset latch
+* Decision store
 * ----------------------------------------------------------------------------
-Xq_pa      Q     set_b   VDD  VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ about 30 fF of phase logic and wire on Q
-Xq_pb      Q     QB      VDD  VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
-Xq_na      Q     set_b   q_mid VSS sky130_fd_pr__nfet_01v8   w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
-Xq_nb      q_mid QB      VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+* The decision is kept as charge on the node held from one strobe to the
+* next, with no regenerative loop. A set-reset latch here lost its state to
+* long integration steps in the quiet part of a phase, while a capacitor node
+* has one solution for any step. set_b and clear are both idle while the
+* comparator is in reset.
+Xstore_set  held  set_b  VDD VDD sky130_fd_pr__pfet_01v8       w=2    l=0.25 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ overrides the store well inside the strobe at ss_cold, long for low leakage
+Xstore_clr  held  clear  VSS VSS sky130_fd_pr__nfet_01v8       w=1    l=0.25 nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+Xstore_cn   VSS   held   VSS VSS sky130_fd_pr__nfet_01v8       w=2    l=1    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ about 20 fF at either level, against leakage and select-edge coupling
+Xstore_cp   VDD   held   VDD VDD sky130_fd_pr__pfet_01v8       w=2    l=1    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
 
-Xqb_pa     QB    clear_b VDD  VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
-Xqb_pb     QB    Q       VDD  VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
-Xqb_na     QB    clear_b qb_mid VSS sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
-Xqb_nb     qb_mid Q      VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+* ----------------------------------------------------------------------------
+* Outputs
+* ----------------------------------------------------------------------------
+* held sees one small gate, so the loads of Q and QB never reach the store
+Xqb_p      QB      held    VDD VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ two select gates, DOUT and wire
+Xqb_n      QB      held    VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+Xq_p       Q       QB      VDD VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+Xq_n       Q       QB      VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
 
 .ends comparator

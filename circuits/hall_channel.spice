@@ -41,6 +41,9 @@ Cwselbn     selbn  VSS 50f
 Cwdrva      drva   VSS 20f
 Cwdrvb      drvb   VSS 20f
 Cwstrobe    strobe VSS 20f
+* decision lines from the comparator to the select gates and DOUT
+Cwq         q      VSS 10f
+Cwqb        qb     VSS 10f
 * plate lines from the plate to the sampling switches
 Cwh1        H1     VSS 40f
 Cwh2        H2     VSS 40f

@@ -25,6 +25,16 @@ Xna  y     a  vss   vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15 nf=1 as={wn*0.29
 Xnb  y     b  vss   vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15 nf=1 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 .ends phase_logic_nor2
 
+* input c sits next to the output in the PMOS stack
+.subckt phase_logic_nor3 a b c y vdd vss wn=0.5 wp=6
+Xpa  s1    a  vdd   vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15 nf=1 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+Xpb  s2    b  s1    vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15 nf=1 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+Xpc  y     c  s2    vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15 nf=1 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+Xna  y     a  vss   vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15 nf=1 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+Xnb  y     b  vss   vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15 nf=1 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+Xnc  y     c  vss   vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15 nf=1 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+.ends phase_logic_nor3
+
 * Long-channel inverter loaded by MOS capacitors to both rails, so the load
 * stays near constant over the swing. The delay tracks process and supply.
 .subckt phase_logic_slow a y vdd vss wn=0.42 wp=1 l=1 cap=2
@@ -40,12 +50,10 @@ Xslow     a     slow  vdd vss  phase_logic_slow  wn=0.42 wp=1 l={l} cap={cap}   
 Xrestore  slow  y     vdd vss  phase_logic_inv   wn=0.5  wp=1.2   $ restores the slow edge
 .ends phase_logic_delay
 
-* AND gate driving 0.4 pF of switch gates
-.subckt phase_logic_driver a b y vdd vss
-Xnand   a   b   y1  vdd vss  phase_logic_nand2  wn=0.8 wp=0.8    $ light load on Q and the phase nodes
-Xinv1   y1  y2      vdd vss  phase_logic_inv    wn=0.5 wp=1.2    $ taper of about 3 a stage
-Xinv2   y2  y3      vdd vss  phase_logic_inv    wn=1.5 wp=3.6
-Xinv3   y3  y       vdd vss  phase_logic_inv    wn=4   wp=10    $ 0.42 pF in under 2 ns at ss_cold
+* AND gate driving about 0.45 pF of switch gates and wire in two stages
+.subckt phase_logic_driver a b y vdd vss wn=3 wp=7.5
+Xnand   a   b   mid  vdd vss  phase_logic_nand2  wn=1.6  wp=1.6
+Xinv    mid y        vdd vss  phase_logic_inv    wn={wn} wp={wp}   $ 0.45 pF in about 1 ns at ss_cold
 .ends phase_logic_driver
 
 * ============================================================================
@@ -70,15 +78,17 @@ Xset_b   clock_buf  PHIA  b_set  VDD VSS  phase_logic_nor2
 * ----------------------------------------------------------------------------
 * Phase A
 * ----------------------------------------------------------------------------
-Xgap_a     a_set    a_early   VDD VSS  phase_logic_delay  l=2 cap=10    $ gap over 3 ns at ff, -40 C, 1.98 V, the fastest case
-Xlead_a    a_early  a_main    VDD VSS  phase_logic_delay  l=1 cap=3     $ early phase leads by over 1 ns in the fastest case
-Xlag_a     a_main   a_late    VDD VSS  phase_logic_delay  l=0.5 cap=1   $ early phase rises a little after the main phase
+Xgap_a     a_set    a_early   VDD VSS  phase_logic_delay  l=2 cap=10   $ gap over 3 ns at ff, -40 C, 1.98 V, the fastest case
+Xlead_a    a_early  a_main    VDD VSS  phase_logic_delay  l=1 cap=3    $ early phase leads by over 1 ns in the fastest case
 
-* the last arriving input sits next to the output in every driver
-Xphia      a_main  VDD      PHIA   VDD VSS  phase_logic_driver
-Xphiae     a_late  a_early  PHIAE  VDD VSS  phase_logic_driver
-Xselbp     a_main  decision   SELBP  VDD VSS  phase_logic_driver
-Xselbn     a_main  decision_b SELBN  VDD VSS  phase_logic_driver
+* Every driver has two stages, so all edges of a phase land within about
+* 0.1 ns of each other. The early phase rises with a_main and falls with
+* a_early. Its lighter load would let it rise first, so its output stage is
+* the smaller one.
+Xphia      a_main  VDD         PHIA   VDD VSS  phase_logic_driver
+Xphiae     a_main  a_early     PHIAE  VDD VSS  phase_logic_driver  wn=2 wp=5
+Xselbp     a_main  Q           SELBP  VDD VSS  phase_logic_driver
+Xselbn     a_main  QB          SELBN  VDD VSS  phase_logic_driver
 
 Xdrvb      PHIA  DRVB  VDD VSS  phase_logic_inv  wn=1 wp=2.5   $ 0.12 pF in about 1 ns at ss_cold
 
@@ -87,38 +97,31 @@ Xdrvb      PHIA  DRVB  VDD VSS  phase_logic_inv  wn=1 wp=2.5   $ 0.12 pF in abou
 * ----------------------------------------------------------------------------
 Xgap_b     b_set    b_early   VDD VSS  phase_logic_delay  l=2 cap=10
 Xlead_b    b_early  b_main    VDD VSS  phase_logic_delay  l=1 cap=3
-Xlag_b     b_main   b_late    VDD VSS  phase_logic_delay  l=0.5 cap=1
 
-Xphib      b_main  VDD      PHIB   VDD VSS  phase_logic_driver
-Xphibe     b_late  b_early  PHIBE  VDD VSS  phase_logic_driver
-Xselap     b_main  decision   SELAP  VDD VSS  phase_logic_driver
-Xselan     b_main  decision_b SELAN  VDD VSS  phase_logic_driver
+Xphib      b_main  VDD         PHIB   VDD VSS  phase_logic_driver
+Xphibe     b_main  b_early     PHIBE  VDD VSS  phase_logic_driver  wn=2 wp=5
+Xselap     b_main  Q           SELAP  VDD VSS  phase_logic_driver
+Xselan     b_main  QB          SELAN  VDD VSS  phase_logic_driver
 
 Xdrva      PHIB  DRVA  VDD VSS  phase_logic_inv  wn=1 wp=2.5
 
 * ----------------------------------------------------------------------------
-* Strobe and decimator clock
+* Strobe, decimator clock and bitstream
 * ----------------------------------------------------------------------------
-* The comparator decides only in the gap between the phases, so it is reset
-* before the next transfer moves y2. A decision held into the next transfer
-* was seen to flip there. DCLK falls as the strobe rises, while DOUT still
-* holds the previous decision.
-Xgap_nor   PHIA   PHIB    gap     VDD VSS  phase_logic_nor2  wn=1 wp=4
-Xstrobe1   gap    gap_b           VDD VSS  phase_logic_inv   wn=1 wp=2.5
-Xstrobe    gap_b  STROBE          VDD VSS  phase_logic_inv   wn=2 wp=5
-Xdclk      gap    DCLK            VDD VSS  phase_logic_inv   wn=1 wp=2.5
+* The strobe is a pulse of about half the gap, from the fall of a main phase
+* until gap_late rises. A latched StrongARM left in a quiet gap flipped in a
+* single long integration step, and the store followed it. The comparator is
+* therefore back in reset for the second half of the gap, well before the
+* next transfer moves y2.
+Xgap       PHIA     PHIB  gap       VDD VSS  phase_logic_nor2  wn=0.5 wp=2
+Xgap_late  gap      gap_late        VDD VSS  phase_logic_delay l=1.5  cap=6   $ 3.2 ns at ss_cold for a 1.85 ns decision
+Xstrobe    gap_late PHIB  PHIA  STROBE  VDD VSS  phase_logic_nor3  wn=1   wp=8   $ about 30 fF of comparator and wire
 
-* ----------------------------------------------------------------------------
-* Decision buffers and bitstream output
-* ----------------------------------------------------------------------------
-* The select drivers see the decision through two inverters, so their edges
-* never reach the set-reset latch of the comparator.
-Xhold_q1   Q            decision_n    VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
-Xhold_q2   decision_n   decision      VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
-Xhold_qb1  QB           decision_bn   VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
-Xhold_qb2  decision_bn  decision_b    VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
+* DCLK falls with the early phase, at least 1 ns before the main phase and
+* the strobe, so DOUT still holds the previous decision when it is sampled.
+Xdclk_nor  PHIAE  PHIBE   dclk_b  VDD VSS  phase_logic_nor2  wn=0.5 wp=2
+Xdclk      dclk_b DCLK            VDD VSS  phase_logic_inv   wn=1   wp=2.5
 
-Xdout1   decision    dout_b  VDD VSS  phase_logic_inv  wn=0.5 wp=1.2
-Xdout2   dout_b  DOUT    VDD VSS  phase_logic_inv  wn=1   wp=2.5   $ 50 fF and wire
+Xdout      QB     DOUT            VDD VSS  phase_logic_inv   wn=1   wp=2.5   $ 50 fF and wire
 
 .ends phase_logic
