@@ -16,12 +16,12 @@ set probes = ( $probes v(h2) v(h4) v(xdut.xcore.xint1.botap) v(xdut.xcore.xint1.
 save $probes
 
 tran 50n 276u 0 $step_max uic
-rusage tranpoints trantime
+rusage accept traniter trantime
 wrdata offset0.txt $probes
 
 alterparam offset=5m
 reset
 tran 50n 276u 0 $step_max uic
-rusage tranpoints trantime
+rusage accept traniter trantime
 wrdata offset5.txt $probes
 .endc

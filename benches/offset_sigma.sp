@@ -15,6 +15,6 @@ set wr_vecnames
 save $probes
 
 tran 50n 276u 0 $step_max uic
-rusage tranpoints trantime
+rusage accept traniter trantime
 wrdata zero.txt $probes
 .endc

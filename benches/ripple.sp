@@ -22,7 +22,7 @@ set probes = ( $probes v(xdut.xcore.phiae) )
 save $probes
 
 tran 50n 276u 0 $step_max uic
-rusage tranpoints trantime
+rusage accept traniter trantime
 wrdata clean.txt $probes
 
 meas tran sample_a_s when v(xdut.xcore.phiae)=$&half_vdd fall=1 td=8u
@@ -32,6 +32,6 @@ alterparam ripple_start = $&start
 alterparam ripple = 50m
 reset
 tran 50n 276u 0 $step_max uic
-rusage tranpoints trantime
+rusage accept traniter trantime
 wrdata ripple.txt $probes
 .endc

@@ -15,12 +15,12 @@ set wr_vecnames
 save $probes
 
 tran 50n 276u 0 $step_max uic
-rusage tranpoints trantime
+rusage accept traniter trantime
 wrdata p100.txt $probes
 
 alterparam field=-100
 reset
 tran 50n 276u 0 $step_max uic
-rusage tranpoints trantime
+rusage accept traniter trantime
 wrdata m100.txt $probes
 .endc

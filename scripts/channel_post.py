@@ -118,19 +118,20 @@ class Record:
 
 
 def run_costs(folder, labels):
-    """Accepted time points a microsecond and CPU seconds of each run, in deck order."""
+    """Accepted time points a microsecond, Newton iterations and CPU seconds of each run, in deck order."""
     log = Path(folder) / "run.log"
     try:
         text = log.read_text(errors="replace")
     except OSError as error:
         raise ReadingError(f"cannot read {log}: {error.strerror}") from None
-    points = re.findall(r"(?m)^Transient timepoints = (\d+)\s*$", text)
-    seconds = re.findall(r"(?m)^Transient analysis time = (\S+)\s*$", text)
-    if len(points) != len(labels) or len(seconds) != len(labels):
-        raise ReadingError(f"{log} gives the cost of {len(points)} runs, {len(labels)} expected")
+    found = [re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+             for name in ("Accepted timepoints", "Transient iterations", "Transient analysis time")]
+    if any(len(values) != len(labels) for values in found):
+        raise ReadingError(f"{log} gives the cost of {min(map(len, found))} runs, {len(labels)} expected")
     run_us = RECORD_END * 1e6
-    for label, count, cpu in zip(labels, points, seconds):
-        print(f"{label}_points_per_us = {int(count) / run_us:.6g}")
+    for label, points, iterations, cpu in zip(labels, *found):
+        print(f"{label}_points_per_us = {int(points) / run_us:.6g}")
+        print(f"{label}_iterations = {int(iterations)}")
         print(f"{label}_cpu_s = {float(cpu):.6g}")
 
 

@@ -54,7 +54,8 @@ def write_log(folder, runs):
     """run.log with the cost lines that rusage prints after each run."""
     lines = []
     for points, seconds in runs:
-        lines += ["No. of Data Rows : 1000", f"Transient timepoints = {points}", f"Transient analysis time = {seconds}"]
+        lines += ["No. of Data Rows : 1000", f"Accepted timepoints = {points}", "Transient iterations = 4321",
+                  f"Transient analysis time = {seconds}"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -77,6 +78,7 @@ def test_span_known_answer(tmp_path, capsys):
     assert found["p100_points_per_us"] == pytest.approx(500.0)
     assert found["m100_points_per_us"] == pytest.approx(250.0)
     assert (found["p100_cpu_s"], found["m100_cpu_s"]) == (240.5, 120.0)
+    assert found["p100_iterations"] == 4321
 
 
 @pytest.mark.parametrize("runs", [[], [(138000, 240.5)]])
