@@ -96,7 +96,6 @@ Xsumbn    ltopbn phiae VCMI 0    sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0
 .param tone3 = 13meg  cycles3 = 12
 .param tone4 = 18meg  cycles4 = 14
 .param tone5 = 25meg  cycles5 = 16
-.param tick = 0.6n
 .include loop_injection.spice
 
 .control
@@ -106,6 +105,7 @@ save v(feedp) v(feedn) v(retp) v(retn) i(vforwardp) i(vforwardn) i(vreturnp) i(v
 + v(xdut.sump) v(xdut.sumn) v(xdut.xota.tail) v(xdut.xota.ctrl)
 
 tran 1n 33.2u 0 20n uic
+rusage accept traniter trantime
 print tone1_hz tone2_hz tone3_hz tone4_hz tone5_hz end1_s end2_s end3_s end4_s end5_s shift_s cm_start_s
 
 * operating point at the hold

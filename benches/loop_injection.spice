@@ -2,8 +2,8 @@
 * loop_injection.spice  tone bursts injected at a broken integrator loop
 * ============================================================================
 * The including deck joins the amplifier outputs to retp/retn and the
-* feedback ports to fwdp/fwdn, and sets tone1 to tone5, cycles1 to cycles5
-* (a few settling and eight measured) and tick before including this file.
+* feedback ports to fwdp/fwdn, and sets tone1 to tone5 and cycles1 to cycles5
+* (a few settling and eight measured) before including this file.
 * The bursts follow one another from 20.6 us, first as a series voltage and
 * then, shift later, as a current into the join. A common-mode current step
 * into the join follows 0.3 us after the last burst; the deck runs on for
@@ -39,9 +39,21 @@ Bcurrentn 0 joinn I = -amps * burst(time - shift)
 Icommonp  0 joinp PULSE(0 {cm_amps} {cm_start} 1n 1n 1 2)
 Icommonn  0 joinn PULSE(0 {cm_amps} {cm_start} 1n 1n 1 2)
 
-* time points through the bursts, which no source of the channel would force
-Vtick     tick 0 PULSE(0 1 20.6u 0.1n 0.1n 0.05n {tick})
-Rtick     tick 0 1k
+* ----------------------------------------------------------------------------
+* Time points through the bursts
+* ----------------------------------------------------------------------------
+* Two sines in quadrature on their own capacitors force the time points.
+* Truncation error alone holds the step near a ninth of a tick period at the
+* default reltol and trtol, and with no breakpoints Gear keeps its second
+* order. Pulse edges cut the order and the step at every edge and took ten
+* times as many points. The sines start on the clock's last edge at 20.5 us,
+* where a breakpoint cuts the step, because a step that spans whole tick
+* periods would not see them.
+.param tick = {10 * tone5}
+Vticksin  ticksin 0 SIN(1 0.5 {tick} 20.5u 0 0)
+Cticksin  ticksin 0 1p
+Vtickcos  tickcos 0 SIN(1 0.5 {tick} 20.5u 0 90)
+Ctickcos  tickcos 0 1p
 
 * ----------------------------------------------------------------------------
 * Burst timing for the reading code

@@ -34,7 +34,6 @@ Cdclk     DCLK 0 20f
 .param tone3 = 8meg   cycles3 = 11
 .param tone4 = 12meg  cycles4 = 12
 .param tone5 = 18meg  cycles5 = 14
-.param tick = 0.8n
 .include loop_injection.spice
 
 .control
@@ -44,6 +43,7 @@ save v(feedp) v(feedn) v(retp) v(retn) i(vforwardp) i(vforwardn) i(vreturnp) i(v
 + v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.xint2.xota.tail) v(xdut.xint2.xota.ctrl) v(y1p) v(y1n)
 
 tran 1n 39.1u 0 20n uic
+rusage accept traniter trantime
 print tone1_hz tone2_hz tone3_hz tone4_hz tone5_hz end1_s end2_s end3_s end4_s end5_s shift_s cm_start_s
 
 * operating point at the hold

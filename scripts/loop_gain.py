@@ -23,6 +23,7 @@ import sys
 import numpy as np
 
 SAMPLES_PER_CYCLE = 64
+POINTS_PER_CYCLE = 32
 
 
 # ----------------------------------------------------------------------------
@@ -36,6 +37,10 @@ def phasor(time, values, freq, cycles, t_stop=None):
     uniform, so the record is interpolated onto a uniform grid first. An
     offset and a linear drift are fitted together with the tone, so that a
     slowly settling operating point does not leak into the phasor.
+
+    A record with a step longer than 1/POINTS_PER_CYCLE of a period inside
+    the window is refused, because the simulator may have stepped over the
+    tone where no source forced its time points.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -52,6 +57,15 @@ def phasor(time, values, freq, cycles, t_stop=None):
         raise ValueError(
             f"record {time[0]:.4g} to {time[-1]:.4g} s holds fewer than "
             f"{cycles} cycles of {freq:.4g} Hz ending at {t_stop:.4g} s")
+
+    first = max(np.searchsorted(time, t_start, side="right") - 1, 0)
+    last = np.searchsorted(time, t_stop, side="left")
+    widest = float(np.diff(time[first:last + 1]).max())
+    if widest > 1 / (freq * POINTS_PER_CYCLE):
+        raise ValueError(
+            f"the record steps {widest:.3g} s at once between {t_start:.4g} "
+            f"and {t_stop:.4g} s, more than 1/{POINTS_PER_CYCLE} of a period "
+            f"of {freq:.4g} Hz")
 
     count = int(cycles) * SAMPLES_PER_CYCLE
     grid = t_start + np.arange(count) * (t_stop - t_start) / count

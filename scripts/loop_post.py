@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -51,6 +52,18 @@ def loop_points(folder, log_text, forward_node, return_node):
     return points
 
 
+def run_cost(log_text):
+    """Accepted time points, Newton iterations and CPU seconds of the transient run."""
+    found = [re.findall(rf"(?m)^{name} = (\S+)\s*$", log_text)
+             for name in ("Accepted timepoints", "Transient iterations", "Transient analysis time")]
+    if any(len(values) != 1 for values in found):
+        raise ReadingError(f"the log gives the cost of {min(map(len, found))} runs, 1 expected")
+    try:
+        return int(found[0][0]), int(found[1][0]), float(found[2][0])
+    except ValueError:
+        raise ReadingError(f"the log gives an unreadable cost: {[values[0] for values in found]}") from None
+
+
 def common_mode_step(folder, log_text, return_node):
     """Step, overshoot and settling of the output common mode after the common-mode current step."""
     start = measures(log_text, ["cm_start_s"])["cm_start_s"]
@@ -73,12 +86,14 @@ def main(argv=None):
         log = folder / "run.log"
         if not log.exists():
             raise ReadingError(f"{log} is missing")
-        points = loop_points(folder, log.read_text(errors="replace"), arguments.forward, arguments.returned)
+        log_text = log.read_text(errors="replace")
+        time_points, iterations, cpu = run_cost(log_text)
+        points = loop_points(folder, log_text, arguments.forward, arguments.returned)
         for tone, gain, voltage_only in points:
             print(f"gain_db_{tone / 1e6:g}mhz = {20 * np.log10(abs(gain)):.3f}")
             print(f"phase_deg_{tone / 1e6:g}mhz = {np.degrees(np.angle(gain)):.3f}")
         crossing, margin = phase_margin([(tone, gain) for tone, gain, _ in points])
-        step, overshoot, settle = common_mode_step(folder, log.read_text(errors="replace"), arguments.returned)
+        step, overshoot, settle = common_mode_step(folder, log_text, arguments.returned)
     except (ReadingError, ValueError, ZeroDivisionError, KeyError) as error:
         print(f"no loop gain: {error}", file=sys.stderr)
         return 1
@@ -93,6 +108,9 @@ def main(argv=None):
     print(f"cm_settle_ns = {settle * 1e9:.2f}")
     print(f"crossing_mhz = {crossing / 1e6:.4f}")
     print(f"phase_margin_deg = {margin:.3f}")
+    print(f"time_points = {time_points}")
+    print(f"iterations = {iterations}")
+    print(f"cpu_s = {cpu:.6g}")
     return 0
 
 

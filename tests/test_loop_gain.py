@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import loop_gain  # noqa: E402
+import loop_post  # noqa: E402
+from hall_reading import ReadingError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "loop_two_pole.cir"
 FREQUENCIES = [0.5e6, 0.7e6, 1.0e6, 1.4e6, 2.0e6]
@@ -142,6 +144,24 @@ def test_phasor_of_known_tone_on_uneven_grid():
     assert abs(value - 0.5 * np.exp(-0.7j)) < 1e-3
 
 
+def test_gap_outside_the_window_is_accepted():
+    time = np.concatenate([np.linspace(0, 1e-6, 11), np.linspace(2e-6, 10e-6, 8001)])
+    values = 0.5 * np.cos(2 * np.pi * 1e6 * time - 0.7)
+    value = loop_gain.phasor(time, values, 1e6, 8)
+    assert abs(value - 0.5 * np.exp(-0.7j)) < 1e-3
+
+
+def test_coarse_record_is_refused():
+    time = np.linspace(0, 10e-6, 10001)
+    time = time[(time < 5e-6) | (time > 5.05e-6)]
+    values = 0.5 * np.cos(2 * np.pi * 1e6 * time)
+    with pytest.raises(ValueError, match="steps"):
+        loop_gain.phasor(time, values, 1e6, 8)
+    coarse = np.linspace(0, 10e-6, 201)
+    with pytest.raises(ValueError, match="steps"):
+        loop_gain.phasor(coarse, np.cos(2 * np.pi * 1e6 * coarse), 1e6, 8)
+
+
 def test_too_few_cycles_raise(records):
     time, columns = records[(FREQUENCIES[0], "voltage")]
     with pytest.raises(ValueError):
@@ -195,3 +215,30 @@ def test_step_response_needs_the_whole_step():
         loop_gain.step_response(time, values, 2.9e-6)
     with pytest.raises(ValueError, match="does not move"):
         loop_gain.step_response(time, np.full_like(time, 0.6), 1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Run cost from the log
+# ----------------------------------------------------------------------------
+COST_LOG = """No. of Data Rows : 32030
+Accepted timepoints = 32031
+
+Transient iterations = 81234
+
+Transient analysis time = 105.25
+tone1_hz = 6.0000000000e+06
+"""
+
+
+def test_run_cost_known_answer():
+    assert loop_post.run_cost(COST_LOG) == (32031, 81234, 105.25)
+
+
+@pytest.mark.parametrize("log", [
+    COST_LOG.replace("Transient iterations = 81234\n", ""),
+    COST_LOG.replace("105.25", "105.2x"),
+    COST_LOG + "Accepted timepoints = 12\n",
+])
+def test_run_cost_refuses_a_missing_or_garbled_log(log):
+    with pytest.raises(ReadingError):
+        loop_post.run_cost(log)
