@@ -64,6 +64,18 @@ sampling switch, integrated on the summing node in a static .noise run, read
 18.9 uV, which a 500 ns phase never sees. ota1_noise leaves the open switches
 out and ties the summing nodes to VCMI through noiseless, DC-only inductors.
 
+**Noise measured on another network.** ota1_noise first redrew the
+integrator around ota_fc with 10 um transfer switches, where integrator1 has
+4 um bottom-plate and 2 um top-plate switches, so its figure belonged to
+another circuit. The bench now holds integrator1's own netlist in the
+transfer state of set A. Noiseless DC-only inductors tie the summing nodes to
+VCMI and the CMFB control node takes its charge balance through 100 Mohm,
+because a static transfer state leaves those nodes to junction leakage
+(a plain operating point put the summing nodes at 28 mV and the outputs at
+1.64 V). The open switches stay in. ota1_noise then read 4.61 uV rms at tt on
+the schematic against 4.57 before, and 4.75 uV rms with the extracted first
+integrator (signoff sim, ota1_noise at tt).
+
 1.3 Comparator and phase logic
 ------------------------------
 
@@ -94,7 +106,76 @@ before any transfer starts.
 left DOUT at 0.9 V at its falling edge, which the reading code rejected. DCLK
 is now OR(PHIA, PHIB): it falls at the end of each phase, when DOUT holds the
 decision of the previous phase end, and DOUT changes at least 0.74 ns later
-(phase_timing at ff_hot).
+(phase_timing at ff_hot). DCLK later moved to the early phases (see the note
+on fewer separate edges below).
+
+**Decision lost by the set-reset latch in long steps.** In a 40 us channel
+run at ss, 125 C and 1.62 V with Gear, trtol = 3 and a 20 ns maximum step,
+15 of 40 phases had a DAC select that disagreed with the captured bit. In
+each, one accepted step of about 0.7 ns, 11.6 ns after a falling clock edge
+and with the comparator in reset, took Q from 1.62 to 0.71 V and QB from 0 to
+0.85 V, and the latch resolved to the other state 8 ns before the end of the
+phase. Only the slow node of a delay cell was moving then. The same run at
+the default truncation tolerance gave 10 of 20, and itl4 = 50 gave the same
+time points, so the steps had passed the truncation test. A whole reading
+there was invalid. The latch is replaced by a store node of about 30 fF,
+set by a PMOS from the set side and cleared by an NMOS from the clear side,
+both idle while the comparator is in reset. A node held by charge has one
+solution for any step. Q and QB are driven from it through two inverters, so
+their loads never reach it. At ff_hot the stored high level sags by about
+3 mV in a phase.
+
+**Latched comparator flipped in a quiet gap.** With the store in place and
+the strobe high for the whole gap, a reading at ss, 125 C, 1.62 V at the
+default truncation tolerance and a 100 ns maximum step had 28 of 511
+decisions against the sign of y2, by 9 to 179 mV, while every DAC select
+agreed with its bit. The StrongARM had decided correctly within 2 ns of the
+strobe. About 6 ns later, still strobed and with only a delay cell moving,
+one accepted step of 0.7 ns took outp from 1.62 to 0.13 V and outn from 0 to
+1.18 V, and the store followed (60 us channel run with the comparator's
+nodes saved). Ending the strobe at the rise of the next early phase still
+left 12 of 103 such decisions. The strobe is now a pulse from the fall of a
+main phase until a delay cell of about half the gap rises: 3.2 ns at
+ss_cold, 2.6 ns at tt and ff_hot and 1.6 ns at ff, -40 C, 1.98 V
+(phase_timing), against 1.85 ns for a decision at 1 mV at ss_cold
+(comparator_decision). The comparator is back in reset 2 to 8 ns before the
+next transfer. 60 us runs at tt, at ss, 125 C, 1.62 V and at ff_hot then
+had no decision against y2 in 103 each. Every reading now also checks each
+decision against the sign of y2 beyond 40 mV.
+
+**Phase logic with fewer separate edges.** About 60 phase-logic nodes
+switched one after another at each clock edge. The drivers are now a NAND
+and one inverter. The early phase rises with the main phase from the same
+node, so the lag cells are gone, and Q and QB drive the select gates
+directly. The early-phase driver has the smaller output stage, because its
+lighter load otherwise let it rise 10 to 17 ps ahead of the main phase. DCLK
+is OR(PHIAE, PHIBE), so it falls with the early phase, and DOUT holds its
+bit for at least 2.41 ns after that fall (phase_timing at ff, -40 C, 1.98 V;
+3.12 ns at ff_hot), against 0.94 ns before at tt. The block has 112
+transistors instead of 154.
+
+1.4 First integrator layout
+---------------------------
+
+**Latch-up markers in Magic's full rules.** The first complete drawing had
+body ties only at the ends of rows up to 180 um long, and Magic's full rules
+gave 78 LU.3 and 48 LU.2 markers (diffusion more than 15 um from a tie). The
+kit's KLayout deck does not check this. Tie rings now run along both long
+sides of the input pair, the tail and load row and the sinks. The sinks are
+drawn as 38 fingers of 18 um instead of 19 of 36 um, in two rows, so a ring
+reaches every point, and the switch and cascode rows have tie columns
+between their islands.
+
+**MIM spacing at the array corners.** Magic gave 28 capm.11 markers because
+the VSS rail on metal3 lay 1.04 um from the top plates of the corner dummy
+units. Those dummies reached the rail only through the dummy ring, so Magic
+took the rail for unrelated metal3, which must stay 1.34 um away. The corner
+dummies now have a metal3 flap on both outer sides.
+
+**Estimated wire loads far below the drawn ones.** The extraction gives 99
+to 104 fF on the top plates, 168 fF on the bottom plates and 236 and 269 fF
+on the two summing nodes, against 30, 40 and 60 fF estimated. The two sets
+differ by 0.3 fF on about 99 fF at their top plates.
 
 2. Simulation
 =============
