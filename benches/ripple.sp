@@ -10,8 +10,10 @@ ripple: +100 mT readings without and with a 50 mV square on the supply
 .param field = 100
 
 * The middle of each ripple edge lands ripple_lead ahead of a fall of set A's
-* early phase, its sampling instant, as the clean run measures it.
-.param ripple_lead = 2n
+* early phase, its sampling instant, as the clean run measures it. Centred
+* there, an edge lands on the sampling of the plate and on the end of set B's
+* transfer, the most sensitive phase that a sweep of ripple_lead found.
+.param ripple_lead = 0
 .csparam lead_s = {ripple_lead}
 .csparam half_vdd = {vdd / 2}
 

@@ -37,4 +37,18 @@ Xoffb    gateb DRVB  VDD VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16
 Xlowa    H3   DRVA VSS  VSS   sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
 Xlowb    H4   DRVB VSS  VSS   sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
+* ----------------------------------------------------------------------------
+* Dummies
+* ----------------------------------------------------------------------------
+* An off cascode ties its sense terminal to VDD through its drain junction and
+* gate overlap, while the other sense terminal sits on an off NMOS. Every
+* terminal therefore carries an off copy of the device it lacks, so a supply
+* step reaches both sense terminals alike. The cascode copies take their
+* sources from PMIR, as the real ones do. With their sources at VDD, and so
+* no reverse Vsg, each leaked about 0.2 mA into its terminal at ff, 125 C.
+Xdumc    H3   VDD  PMIR VDD   sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+Xdumd    H4   VDD  PMIR VDD   sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+Xduma    H1   VSS  VSS  VSS   sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xdumb    H2   VSS  VSS  VSS   sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
 .ends spin_switch

@@ -32,26 +32,46 @@ SPAN_FIGURES = [("reading_p100_mt", "+100 mT (mT)"), ("reading_m100_mt", "-100 m
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run(bench, corners, cores):
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
+
+
+FAILURE = re.compile(r"invalid reading|no loop gain|^\s*error\b|traceback", re.IGNORECASE)
+
+
+def figures_of(folder):
+    """Every "name = number" line that the deck and its post printed in folder."""
+    found = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    found[match.group(1).lower()] = match.group(2)
+    return found
+
+
+def run(bench, corners, cores, simulate=True):
     """Figures of bench at each corner, or the reason it gave none."""
     folder = OUT / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
-               "-j", str(cores), "--out", str(folder)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    found = {}
-    for line in done.stdout.splitlines():
-        match = re.match(rf"^{re.escape(bench)} (\S+): (.*)$", line)
-        if match and match.group(1) in corners:
-            found[match.group(1)] = dict(pair.split("=", 1) for pair in match.group(2).split(", ") if "=" in pair)
+    if simulate:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
+                   "-j", str(cores), "--out", str(folder)]
+        subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     results = {}
     for corner in corners:
-        if corner in found:
-            results[corner] = found[corner]
-            continue
-        log = folder / "spec" / bench / corner / "run.log"
-        text = log.read_text(errors="replace") if log.exists() else ""
-        reasons = [line for line in text.splitlines() if "invalid reading" in line or "rror" in line]
-        results[corner] = (reasons[-1].strip() if reasons else f"no figures (exit {done.returncode})")
+        where = folder / "spec" / bench / corner
+        post = where / "post.log"
+        failed = []
+        for log in (where / "run.log", post):
+            if log.exists():
+                failed += [line.strip() for line in log.read_text(errors="replace").splitlines()
+                           if FAILURE.search(line)]
+        found = figures_of(where)
+        if failed or not found:
+            results[corner] = failed[-1] if failed else "no figures"
+        else:
+            results[corner] = found
     return results
 
 
@@ -94,6 +114,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Span and block benches at the vertices of the specification's ranges.")
     parser.add_argument("--cores", type=int, default=int(os.environ.get("CORES", "8")))
     parser.add_argument("--output", default=str(ROOT / "doc" / "crossings.rst"))
+    parser.add_argument("--tables-only", action="store_true",
+                        help="write the tables from the run folders of an earlier run")
     arguments = parser.parse_args(argv)
 
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
@@ -117,14 +139,15 @@ temperature, with resistors and capacitors at the extreme that matches the
 process and at the opposite one. A failed reading names its reason.
 
 """.format(stamp=stamp, config=CONFIG)]
-    sections.append(span_table(run("span", VERTICES, arguments.cores)))
+    simulate = not arguments.tables_only
+    sections.append(span_table(run("span", VERTICES, arguments.cores, simulate)))
 
     for number, bench in enumerate(BLOCK_BENCHES, start=2):
         title = f"{number}. Bench {bench} at the block crossings"
         sections.append(f"\n\n{title}\n{'=' * len(title)}\n\n"
                         f"The bench {bench} ran at slow and cold with high supply and at fast and hot with low "
                         f"supply, with the passives both ways.\n\n")
-        sections.append(block_table(run(bench, BLOCK_CORNERS, arguments.cores)))
+        sections.append(block_table(run(bench, BLOCK_CORNERS, arguments.cores, simulate)))
 
     Path(arguments.output).write_text("".join(sections) + "\n")
     print(f"wrote {arguments.output}")
