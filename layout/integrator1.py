@@ -234,6 +234,17 @@ def strap(x, ys, width=STRAP):
         via(x, y, "met2", "met3")
 
 
+def bus_ends(buses, turn, bottom_tracks, top_tracks, top_end):
+    """Bottom-plate buses down to a met3 strap, top-plate buses along met4."""
+    for (plate, net, x), ys in buses.items():
+        if plate == "bottom":
+            wire("met2", x, max(ys), x, turn, TRACK)
+            strap(x, [turn, bottom_tracks[net]])
+        else:
+            wire("met4", x, top_end(ys), x, top_tracks[net], TRACK)
+            via(x, top_tracks[net], "met2", "met4")
+
+
 # ----------------------------------------------------------------------------
 # MIM capacitors
 # ----------------------------------------------------------------------------
@@ -408,13 +419,7 @@ def build():
     phase_tracks, cursor = plates.band(["PHIAE", "PHIBE"], True, left, right)
 
     # bus ends
-    for (plate, net, x), ys in buses.items():
-        if plate == "bottom":
-            wire("met2", x, max(ys), x, turn, TRACK)
-            strap(x, [turn, bottom_tracks[net]])
-        else:
-            wire("met4", x, min(ys), x, top_tracks[net], TRACK)
-            via(x, top_tracks[net], "met2", "met4")
+    bus_ends(buses, turn, bottom_tracks, top_tracks, min)
 
     # ------------------------------------------------------------------------
     # OTA
@@ -494,13 +499,7 @@ def build():
     turn = cursor + 1.0
     ota_x0 = centre - ((len(OTA_COLUMNS) - 1) * PITCH_X + PLATE) / 2
     grid = [[column[row % 2] for column in OTA_COLUMNS] for row in range(OTA_ROWS)]
-    for (plate, net, x), ys in capacitors(ota_x0, turn + 1.5, grid, ring=False).items():
-        if plate == "bottom":
-            wire("met2", x, max(ys), x, turn, TRACK)
-            strap(x, [turn, cmfb_tracks[net]])
-        else:
-            wire("met4", x, max(ys), x, cmfb_tracks[net], TRACK)
-            via(x, cmfb_tracks[net], "met2", "met4")
+    bus_ends(capacitors(ota_x0, turn + 1.5, grid, ring=False), turn, cmfb_tracks, cmfb_tracks, max)
 
     # ------------------------------------------------------------------------
     # Straps
