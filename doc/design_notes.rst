@@ -23,6 +23,98 @@ diode was widened to 8/1 um, which leaves 0.25 V across the mirror at ss,
 -40 C and keeps 0.977 mA with 0.42 V across mirror and cascode (DC sweep of
 V(H1) at ss, -40 C, 1.62 V).
 
+**Supply steps kicked the sampled plate signal.** In each orientation one
+sense terminal of the plate is the drain of the off switched cascode, tied
+to VDD by its drain junction and gate overlap, and the other is the drain of
+an off drive-low switch. A 50 mV step on VDD moved the sense differential by
+1.17 mV 1 ns after the middle of the edge, decaying to 0.08 mV at 3 ns
+(60 us channel run at tt). Rising and falling edges kick with opposite
+signs, but the sampling instant moves with the supply, 0.39 ns later on a
+rising edge and 0.46 ns earlier on a falling one, so the two kicks were
+sampled at different points of their decay. With each edge centred on set
+A's sampling instant, set A's sample moved by +320 uV on rising edges and
+-112 uV on falling ones (same run at +100 mT). The shift was an offset:
++0.282, +0.278 and +0.260 mT at +100, 0 and -100 mT at tt, and +0.465 mT at
+ss_cold, beyond the 0.3 mT limit (ripple bench with ripple_lead = 0). With
+the edges 2 ns ahead of the sampling instant this kick and a smaller one at
+the end of set B's transfer nearly cancelled, and the bench read 0.016 mT at
+tt on the same circuit. The first landing's bench, with its edges at a fixed
+time 13 ns ahead of the sampling instant at tt, read 1.356 mT there; that
+timing was not rerun on this circuit.
+
+Every plate terminal now carries an off copy of the device it lacks, a
+cascode copy on H3 and H4 and a drive-low copy on H1 and H2, so a supply step
+reaches both sense terminals alike. Set A's sample then moved by less than
+8 uV on either edge (same run). The span at tt is -0.225 % at 3.89 mW
+against -0.221 % and 3.89 mW before (span bench at tt).
+
+**Cascode copies leaked at ff, 125 C.** The first copies had their sources
+at VDD. At zero Vsg each leaked 0.2 mA into its terminal at ff, 125 C
+(operating point of one copy), and sets A and B saw inputs about 140 mV apart
+(60 us channel run at ff_hot); the crossing runs with them read spans of
++4.2 and +5.6 % at ff, 125 C. The copies now take their sources from PMIR,
+like the real cascodes, and leak 28 nA.
+
+**Ripple phase.** The table gives the shift of the +100 mT reading against
+the ripple phase, from full readings at each corner before and after the
+copies. ripple_lead is the lead of the middle of each edge on set A's
+sampling instant, and 500.5 ns places it 0.5 ns ahead of set B's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ripple_lead
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - 0
+     - +0.282
+     - +0.060
+     - +0.465
+     - +0.016
+     - +0.113
+     - +0.010
+   * - 1 ns
+     - +0.184
+     - +0.078
+     - +0.176
+     - +0.033
+     - +0.043
+     - +0.002
+   * - 2 ns
+     - +0.016
+     - not run
+     - +0.084
+     - not run
+     - +0.005
+     - not run
+   * - 250 ns
+     - +0.054
+     - +0.065
+     - +0.031
+     - +0.029
+     - +0.031
+     - +0.003
+   * - 500.5 ns
+     - -0.145
+     - +0.065
+     - -0.335
+     - +0.014
+     - -0.078
+     - +0.006
+
+The ripple bench centres its edges on set A's sampling instant
+(ripple_lead = 0), which its clean run measures at the corner it runs at.
+That phase gave the largest shift at every corner before the copies. After
+them the shift varies by less than 0.02 mT with the phase. Most of what
+remains enters at the end of set B's transfer, at the fall of PHIAE: the
+extracted first integrator couples sumn more strongly than sump to VDD
+(27.6 against 15.7 fF) and to PHIAE (2.74 against 0.28 fF). It has not been
+changed.
+
 1.2 OTA and its bias
 --------------------
 
@@ -186,9 +278,155 @@ inputs of 0.62 V and 0.58 V gave Q low, and a 40 us channel run gave 15
 decisions against the sign of y2, some at several hundred mV. Gear
 integration gives none after start-up. With Gear at the default truncation
 tolerance a 1 ns step across a select-driver edge still upset the set-reset
-latch in 3 of 108 phases. Every channel deck runs Gear with trtol = 3, which
-showed no such event in 40 us at tt, at the cost of about twice the time
-points of the trapezoidal runs.
+latch in 3 of 108 phases. The channel decks of the first landing therefore
+ran Gear with trtol = 3, at the cost of about twice the time points of the
+trapezoidal runs; the notes below replace that setting.
+
+**Cost of a reading.** One reading at +100 mT cost 11.2 CPU-minutes at tt in
+the first landing's CI run, at about 480 accepted time points a microsecond.
+The table lists the attempts since, in order. Short runs start from the
+supply ramp, so their rates are higher than a whole reading's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Settings
+     - Run
+     - Accepted points a microsecond
+     - Outcome
+   * - first landing
+     - Gear, trtol = 3, 20 ns
+     - 40 us at ss, 125 C, 1.62 V
+     - 577
+     - 15 of 40 selects against their bits
+   * - decision held as charge
+     - Gear, default trtol, 20 ns
+     - 30 us at ss, 125 C, 1.62 V
+     - 327 (all points)
+     - no select against its bit in 20
+   * - two-stage phase drivers, strobe for the whole gap
+     - Gear, default trtol, 100 ns
+     - reading bench at tt
+     - 327 (all points), 301 CPU-seconds
+     - valid, but a reading at ss, 125 C, 1.62 V had 28 decisions against y2
+   * - strobe for half the gap
+     - Gear, default trtol, 100 ns
+     - 60 us at tt, ss/125 C/1.62 V, ff_hot
+     - 245 to 250, 1.0e5 Newton iterations
+     - no decision against y2 in 103 at each
+   * - strobe for half the gap
+     - Gear, trtol = 3, 20 ns
+     - same three runs
+     - 430 to 450, 1.5e5 Newton iterations
+     - no decision against y2
+   * - strobe for half the gap
+     - Gear, trtol = 10, 100 ns
+     - same three runs
+     - 185 to 195, 0.85e5 Newton iterations
+     - 11 decisions against y2 at ff_hot
+   * - strobe for half the gap
+     - Gear, trtol = 10, reltol = 2e-3
+     - same three runs
+     - 87 to 95
+     - loop broken at every corner
+   * - strobe for half the gap
+     - Gear, default trtol, chgtol = 1e-13
+     - 60 us at tt
+     - 131
+     - 9 decisions against y2 by up to 16 mV
+   * - device bypass (the decision still in the whole gap)
+     - bypass = 1
+     - span bench at tt
+     - 301
+     - span moved by 3.1 %
+
+The channel decks keep Gear at ngspice's default tolerances with a 100 ns
+maximum step: 266 accepted points a microsecond and 5.2e5 Newton iterations
+for a whole reading (reading bench at ff_hot). The CPU time of one reading in
+the CI run is given in the README; the 4-minute target is missed.
+
+**Default tolerances against a tight reference.** The span bench ran at the
+three corners with the channel settings and with a tight reference (Gear,
+reltol = 1e-4, trtol = 3, 5 ns maximum step, about 1,000 accepted points a
+microsecond), both on the schematic of the first integrator. The table gives
+the readings in mT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +100 mT, channel
+     - +100 mT, tight
+     - Difference
+     - -100 mT, channel
+     - -100 mT, tight
+     - Difference
+   * - tt
+     - 99.789
+     - 99.769
+     - +0.021
+     - -99.782
+     - -99.764
+     - -0.019
+   * - ss_cold
+     - 99.779
+     - 99.772
+     - +0.007
+     - -99.777
+     - -99.774
+     - -0.003
+   * - ff_hot
+     - 99.806
+     - 99.785
+     - +0.021
+     - -99.812
+     - -99.786
+     - -0.027
+
+Three of the six readings miss the 0.02 mT agreement, by up to 0.007 mT. The
+channel settings read the span 0.005 to 0.024 % larger. A truncation
+tolerance of 5 did not come closer: its readings differed from the tight
+ones by -0.003 and -0.021 mT at tt and by +0.037 and -0.001 mT at ff_hot. A
+field change of 0.001 mT or a 50 ns maximum step moved the ff_hot reading at
++100 mT by at most 0.005 mT, so the difference belongs to the setting, not
+to the reading's own scatter. The ideal loop gives a single reading a
+quantization error within 0.007 mT over u = 0.518 to 0.519 (the second-order
+loop and sinc3 of the reading tests, in Python). The
+first landing's setting (trtol = 3, 20 ns) agreed within 0.009 mT at tt on
+the earlier circuit, at 1.5 times the Newton iterations. The agreement stays
+in the pending list.
+
+**Extraction doubled the cost of a reading.** Magic writes each finger of
+the first integrator as its own transistor, 232 in all against 50 in the
+schematic. A 60 us channel run at tt took the same 1.04e5 Newton iterations
+with the extracted block, but 433 CPU-seconds against 224 on the schematic.
+layout/parallel_fingers.py joins the fingers of each transistor into one
+device with w summed and nf the count, as the schematic writes them, and
+keeps every capacitor of the extraction. The same run then took 210
+CPU-seconds. signoff checks the joined netlist against the schematic and
+against Magic's capacitance.
+
+**Loop benches held at 0.02 ns steps.** The time-point pulse of the loop
+benches had four breakpoints every 0.6 ns from 20.6 us, and each one cut
+Gear to first order and the step to a tenth of the gap: a median step of
+0.02 ns and 13 to 22 CPU-minutes a run. Two sines in quadrature from the last
+clock edge now force the points through truncation error alone. The nine
+loop runs of CI went from 805 to 1,331 CPU-seconds each to 106 to 169, with
+the phase margins within 0.006 degrees and the crossings within 0.12 %
+(reference and final decks on the same commit).
+
+**ota1_loop lost its probes with the extraction.** With the extracted first
+integrator OTA1's tail is xota_tail, not xota.tail, and signoff renames nodes
+only under a cell that the deck places itself, not inside hall_core. The
+bench gave no figure at any corner. It now reads both names, each with
+1 Tohm to ground, so the absent one reads 0 V.
+
+**The noise fault no longer reached the noise bench.** The planted fault of
+the OTA sinks patched only the schematic, while ota1_noise simulates the
+extracted first integrator, so the row did not move. The fault now changes
+the sinks in the layout script too, so LVS still matches, and ota1_noise
+reads 6.92 uV rms with it (signoff sim at tt on the patched copy).
 
 **Reset never asserted in Icarus.** A reset declared with an initial value
 of 0 produces no falling edge, so the asynchronous reset never fired and the
@@ -203,9 +441,18 @@ $fgets and accepts only 0 or 1, and ends with $finish(0).
 3. Open failures
 ================
 
-**Ripple shift of 1.356 mT at tt.** In the first CI run the +100 mT reading at
-tt fell from 99.781 to 98.425 mT under the 50 mV square on the supply, while
-the mean plate current (1.0385 mA) and the reference difference (21.983 mV)
-did not move. The same bench gave 0.013 mT at ss_cold and 0.004 mT at
-ff_hot. The cause is not found yet. This is the first recorded attempt at the
-row.
+**Reading cost.** A reading costs 5.2e5 Newton iterations at the channel
+settings, against the 4 CPU-minute target; the CPU time in the CI run is in
+the README. The attempts are in the table of section 2. The remaining time
+points sit in the 12 to 30 ns after each clock edge, where the step is held
+by the phase logic and comparator nodes (gap, strobe, DCLK, the comparator's
+outputs and the spin drives), one cluster of about 10 to 15 points for each
+node that switches at its own instant.
+
+**Agreement with a tight reference.** The channel settings miss the 0.02 mT
+agreement by up to 0.007 mT in three of six readings (section 2).
+
+4. Crossing runs
+================
+
+.. include:: crossings.rst
