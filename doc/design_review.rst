@@ -5,8 +5,8 @@ azure-spin design review
 The channel plan was reviewed before design work by reviewers who had only
 the specification and the plan. Each finding below held for the plan. The
 table gives its failing case, its severity, the fix and the test or run that
-covers it here, with the present result. Results come from run 1 of .ci/run
-(README, section 5).
+covers it here, with the present result. Results come from run 3 of .ci/run
+(README, section 5) unless a row names another run.
 
 1. Findings on the plan
 =======================
@@ -31,9 +31,9 @@ The first table holds the findings of the first review.
      - Cs1 is both the sampling and the DAC capacitor, 16 units a set, with
        references 22.0 mV apart, so the sets differ only by the match of two
        arrays.
-     - offset_fold, three seeds at each corner, schematic (extracted layout
-       pending); model sweep pending
-     - met on the schematic: worst 0.144 mT at ss_cold
+     - offset_fold, three seeds at each corner, extracted; model sweep
+       pending
+     - worst 0.141 mT at ss_cold
    * - 2
      - A standard-Vt PMOS input pair at 0.30 V input common mode needs about
        1.75 V of supply at ss, -40 C.
@@ -41,7 +41,8 @@ The first table holds the findings of the first review.
      - pfet_01v8_lvt input pairs in both OTAs and the comparator.
      - OTA operating point printed by ota1_loop and ota1_noise; span at
        ss_cold
-     - span at ss_cold -0.216 %; OTA1 tail node 0.98 V at tt in ota1_loop
+     - span at ss_cold -0.230 %; OTA1 tail node 0.98 V at tt and 1.13 V at
+       ss_cold in ota1_loop
    * - 3
      - A PMOS series switch in the plate path is below threshold at ss,
        -40 C, so the plate drive needs 1.47 to 1.72 V.
@@ -50,7 +51,8 @@ The first table holds the findings of the first review.
        needs 1.22 V.
      - span prints the plate current in each orientation and the mirror's
        Vsd at every corner
-     - ss_cold: 1.010 mA in both orientations, mirror Vsd 0.250 V
+     - ss_cold: 1.010 mA in both orientations, mirror Vsd 0.250 V; every
+       vertex in the crossing runs drives 1.010 to 1.164 mA
    * - 4
      - Switches at 0.98 V and 0.80 V have no device strongly on at ss,
        -40 C, leaving 4 % of a DAC step unsettled.
@@ -58,8 +60,8 @@ The first table holds the findings of the first review.
      - Levels moved to VREFP/VREFN 0.421/0.399 V, VCMI 0.30 V, VCMO 0.60 V;
        every sampling, transfer and DAC switch is an nfet_01v8.
      - span at ss_cold; crossing runs of each block
-     - span at ss_cold -0.216 %; crossing runs of the phase logic and
-       comparator only (pending row crossings)
+     - span at ss_cold -0.230 %; span between -0.188 and -0.309 % at the
+       sixteen vertices (crossing runs)
    * - 5
      - A stuck comparator gives +200 mT in both readings of a difference row,
        so zero_shift and ripple_shift pass on a dead loop.
@@ -91,14 +93,13 @@ The first table holds the findings of the first review.
        break.
      - ota1_loop and ota2_loop, which print their operating point; every
        channel run prints both output common-mode errors at 20 us
-     - OTA1 71.1 to 78.3 degrees, OTA2 80.5 to 86.0 degrees
+     - OTA1 71.0 to 77.3 degrees (extracted), OTA2 80.5 to 86.0 degrees
    * - 8
      - About 40 readings at up to 7 minutes each overran a 45 minute CI.
      - moderate
      - 39 readings planned at 3 minutes each.
      - the CI run records its wall time and the CPU time of one reading
-     - missed: 71.5 minutes for the CI run and 11.2 minutes of one core a
-       reading (pending rows ci_time and reading_time)
+     - missed: see row 12 (pending rows ci_time and reading_time)
 
 2. Findings of the second review
 ================================
@@ -154,8 +155,10 @@ The last table holds faults of the plan that showed only in channel runs.
      - The strobe is high only in the gap between the phases. DCLK falls at
        the end of each phase, when DOUT holds the previous decision.
      - phase_timing at the three corners; every channel reading
-     - gap and strobe width at least 6.3 ns, DOUT settled at least 5 ns
-       before DCLK rises (phase_timing)
+     - the strobe now ends halfway through the gap (row 18); gap 5.7 ns
+       and strobe 2.3 ns at ss, 1.98 V, -40 C (crossing runs); DOUT holds
+       at least 2.41 ns after the DCLK fall at ff, -40 C, 1.98 V
+       (phase_timing, design notes, section 1.3)
    * - 11
      - A bias that charges the OTA sink gates slowly leaves both OTAs railed
        for the first 12 us, the integrators gather the plate signal with no
@@ -164,4 +167,146 @@ The last table holds faults of the plan that showed only in channel runs.
      - The VBN replica runs at half the OTA currents, and the CMFB sensing
        capacitors are larger.
      - output common-mode errors at 20 us in every channel reading
-     - within 8.4 mV at 20 us at every corner (span)
+     - within 8.4 mV at 20 us at every corner (span, CI run 3)
+
+4. Findings of the review of the first landing
+==============================================
+
+The fourth table holds the findings of a review of the first landed channel,
+which read its netlists and ran it again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Present result
+   * - 12
+     - A reading cost 11.2 CPU-minutes at tt at 482 accepted points a
+       microsecond, 90 % of them within 40 ns after a clock edge, and .ci/run
+       took 75.5 minutes.
+     - serious
+     - The decision is held as charge and the comparator strobed for half
+       the gap, so the channel runs at Gear's default tolerances; two-stage
+       phase drivers; the extracted first integrator with its fingers
+       joined; loop benches that force their points with sines.
+     - every channel bench prints the accepted points, Newton iterations and
+       CPU time of each reading; the README gives those of CI run 3 and its
+       wall time
+     - 273 accepted points a microsecond and 5.1e5 Newton iterations for the
+       +100 mT reading at tt, 1,084 CPU-seconds with every core busy; CI run
+       3 took 88.8 minutes on a shared machine, the landing run of the same
+       circuits 37.2 (pending rows reading_time and ci_time)
+   * - 13
+     - At ss, 125 C, 1.62 V, 33 of 100 DAC selects disagreed with the
+       captured bit, because one integration step flipped the set-reset
+       latch; no reading checked its bitstream against the decisions.
+     - serious
+     - The set-reset latch is replaced by a store node; the strobe ends
+       halfway through the gap, because a latched StrongARM also flipped in
+       a long step. Every reading checks each phase's select lines against
+       its captured bit, and each decision against the sign of y2 beyond
+       40 mV.
+     - tests of the reading code (agreeing record, one disagreement in
+       either set, a select that changes inside a phase, a decision against
+       y2, missing select or y2 columns); every channel reading; the span
+       at the eight vertices with passives both ways (make crossings)
+     - no disagreement and no decision against y2 in any reading of CI run 3
+       or of the crossing runs (design notes, section 4)
+   * - 14
+     - The tt ripple shift (1.356 mT) entered after the sampling, and the
+       other corners were not tested at their worst ripple phase.
+     - serious
+     - Off copies of the plate switches give both sense terminals the same
+       coupling to VDD, which a supply step kicked by 1.17 mV just before
+       the sample; the ripple bench centres its edges on set A's sampling
+       instant, which it measures in its clean run.
+     - ripple row at every corner; the phase sweep and the shifts at 0 and
+       -100 mT (design notes, section 1.1)
+     - 0.060, 0.016 and 0.010 mT at tt, ss_cold and ff_hot
+   * - 15
+     - Only the phase logic and comparator had run at crossings.
+     - moderate
+     - make crossings runs the span at the eight vertices with passives both
+       ways and the block benches at slow and cold with high supply and at
+       fast and hot with low supply.
+     - the crossing tables (design notes, section 4)
+     - every one of the 16 readings valid; span errors -0.188 to -0.309 %,
+       the largest at ss, 1.62 V, 125 C with the passives high (crossing run
+       at 5d2d04e, design notes, section 4)
+   * - 16
+     - The common-mode loops of both OTAs were shown only by the output
+       common-mode error at 20 us.
+     - moderate
+     - A common-mode current step into both outputs at the hold, with its
+       overshoot and settling printed.
+     - ota1_loop, ota2_loop and the ota1_loop of the drawn first integrator
+       alone, with tests of the step-response code
+     - overshoot 0.5 to 1.0 % (OTA1) and 3.6 to 5.6 % (OTA2), settling
+       161 to 285 ns
+   * - 17
+     - ota1_noise redrew the integrator with 10 um transfer switches, so its
+       figure belonged to another circuit.
+     - moderate
+     - ota1_noise holds integrator1's own netlist in its transfer state, with
+       DC-only elements for the operating point.
+     - ota1_noise; the planted sink-area fault, now in the schematic and the
+       layout alike
+     - 4.75 uV rms at tt on the extracted first integrator; the sink-area
+       fault is caught
+
+5. Findings met in this landing
+===============================
+
+The last table holds faults met while mending the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Present result
+   * - 18
+     - With the decision stored, a StrongARM left latched for the whole gap
+       flipped in one long step and the store followed: 28 of 511 decisions
+       against y2 at ss, 125 C, 1.62 V.
+     - serious
+     - The strobe ends when a delay cell of about half the gap rises.
+     - the check of each decision against y2 in every reading;
+       phase_timing and comparator_decision at the crossings
+     - as row 13
+   * - 19
+     - Magic's extraction of the first integrator, 232 fingers, doubled the
+       CPU time of each reading.
+     - moderate
+     - The fingers of each transistor are joined into one device, as the
+       schematic writes it; signoff checks the joined netlist against the
+       schematic and Magic's capacitance.
+     - tests of the joining code; the pex and lvs checks of both
+       configurations
+     - both configurations simulate the joined netlist (CI run 3)
+   * - 20
+     - The first copies of the cascodes, with their sources at VDD, leaked
+       0.2 mA each into the plate at ff, 125 C and moved the span by up to
+       5.6 %.
+     - serious
+     - The copies take their sources from PMIR, as the real cascodes do.
+     - the span at the hot vertices (make crossings)
+     - span errors -0.188 to -0.226 % at the four fast hot vertices and
+       -0.269 to -0.309 % at the slow ones (same crossing run)
+   * - 21
+     - The channel settings read within 0.027 mT of a tight reference, not
+       0.02.
+     - minor
+     - none yet; the attempts are in the design notes, section 2
+     - span at the three corners against reltol = 1e-4, trtol = 3 and a
+       5 ns step, outside CI
+     - missed by up to 0.007 mT; kept in the pending list
