@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: reading layout extract test unit signoff bench crossings clean
+.PHONY: reading layout extract test unit signoff bench decimator crossings clean
 
 # one channel reading at +100 mT at the typical corner
 reading: extract
@@ -39,6 +39,11 @@ signoff: extract
 # one bench at one corner while designing: make bench BENCH=span CORNER=ss_cold
 bench: extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# decimator bench on the model's bitstream and reset test, in build/decimator
+decimator:
+	$(PYTHON) tb/decimator_checks.py bench
+	$(PYTHON) tb/decimator_checks.py reset
 
 # span at the vertices of the ranges and block benches at the crossings,
 # outside CI; writes doc/crossings.rst

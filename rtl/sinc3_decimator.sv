@@ -15,8 +15,9 @@ module sinc3_decimator (
     localparam int RATIO = 128;
     localparam int WIDTH = 23;
 
-    // DOUT changes 5 ns after DCLK rises and holds until the next rise, so
-    // every register runs on the falling edge, in the middle of the bit.
+    // DOUT changes in the gap, 2.4 to about 15 ns after DCLK falls, and holds
+    // until the next gap. Every register therefore samples it on the falling
+    // edge, with about 485 ns of setup and at least 2.4 ns of hold.
 
     // ------------------------------------------------------------------------
     // Integrators at the bit rate
