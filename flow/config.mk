@@ -1,0 +1,35 @@
+# ============================================================================
+# config.mk  OpenROAD flow settings of the sinc3 decimator
+# ============================================================================
+
+PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+LIBERTY_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+export DESIGN_NAME     = sinc3_decimator
+export DESIGN_NICKNAME = decimator
+export PLATFORM        = sky130hd
+export VERILOG_FILES   = $(PROJECT_ROOT)/rtl/sinc3_decimator.sv
+export SDC_FILE        = $(PROJECT_ROOT)/flow/decimator.sdc
+
+# Yosys's own reader keeps the signed data port, which OpenSTA's netlist
+# reader rejects. The slang front end writes it as a plain bus.
+export SYNTH_HDL_FRONTEND = slang
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export HOLD_SLACK_MARGIN  = 0.2
+export SETUP_SLACK_MARGIN = 0.2
+
+# ----------------------------------------------------------------------------
+# Floorplan and placement
+# ----------------------------------------------------------------------------
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
