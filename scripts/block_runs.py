@@ -21,8 +21,11 @@ from hall_reading import ReadingError, crossings, measures, read_wrdata  # noqa:
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-# longest first, two at a time
-DECKS = ("model_comparator", "model_integrators", "model_ota_dc", "model_ota1_noise")
+# longest first, two at a time; model_front runs twice, with the decision
+# pattern starting high and starting low
+FRONT = {"model_front_high": 1, "model_front_low": 0}
+DECKS = tuple(FRONT) + ("model_comparator", "model_integrators", "model_ota_dc", "model_ota1_noise")
+BENCH_FILES = ("bench_supplies.spice", "hall_plate.spice")
 JOBS = 2
 START_UP = ("set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
 
@@ -310,6 +313,82 @@ def noise_parameters(frequency, density, band_rms):
 
 
 # ----------------------------------------------------------------------------
+# Front end: plate drive and first integrator at zero field
+# ----------------------------------------------------------------------------
+CLOCK_START = 6e-6
+PHASE = 0.5e-6
+FRONT_START = 20e-6
+PHASE_END_LEAD = 10e-9          # y1 and the references read this long before a phase ends
+LATE_PHASE = (300e-9, 480e-9)   # settled part of a phase, for the plate current
+CYCLE_PHASES = 4
+
+
+def phase_ends(time):
+    """Instants just before each phase end from FRONT_START to the record's end."""
+    first = math.ceil((FRONT_START - CLOCK_START) / PHASE)
+    last = math.floor((time[-1] - CLOCK_START) / PHASE)
+    ends = CLOCK_START + np.arange(first, last + 1) * PHASE - PHASE_END_LEAD
+    if len(ends) < CYCLE_PHASES + 1:
+        raise ReadingError(f"the front-end record holds {len(ends)} phase ends from "
+                           f"{FRONT_START * 1e6:g} us")
+    return ends
+
+
+def front_drift(record):
+    """Drift of y1 a phase over whole decision cycles, and the mean of y1 over them."""
+    for name in ("v(retp)", "v(retn)"):
+        if name not in record:
+            raise ReadingError(f"the front-end record has no column {name}")
+    time = record["time"]
+    ends = phase_ends(time)
+    count = (len(ends) - 1) // CYCLE_PHASES * CYCLE_PHASES
+    levels = np.interp(ends[:count + 1], time, record["v(retp)"] - record["v(retn)"])
+    return (levels[-1] - levels[0]) / count, float(levels[:-1].mean())
+
+
+def front_offset(high, low):
+    """Input-referred offset and leak a phase from the two decision patterns.
+
+    Each drift is offset - leak * mean y1; two means on either side of zero
+    give both. Cs1 = Cf1, so y1 refers to the plate one to one.
+    """
+    (drift_high, mean_high), (drift_low, mean_low) = front_drift(high), front_drift(low)
+    if abs(mean_high - mean_low) < 5e-3:
+        raise ReadingError(f"the two patterns hold y1 at {mean_high * 1e3:.2f} and "
+                           f"{mean_low * 1e3:.2f} mV, too close to tell leak from offset")
+    leak = (drift_high - drift_low) / (mean_low - mean_high)
+    offset = drift_high + leak * mean_high
+    return {"offset": offset, "leak": leak, "drift_high": drift_high, "drift_low": drift_low,
+            "mean_high": mean_high, "mean_low": mean_low}
+
+
+def front_levels(record):
+    """Plate current and reference difference, as a reading takes them and as the plate and DAC see them."""
+    for name in ("v(vrefp)", "v(vrefn)", "i(v.xplate.vsense1)", "i(v.xplate.vsense2)"):
+        if name not in record:
+            raise ReadingError(f"the front-end record has no column {name}")
+    time = record["time"]
+    ends = phase_ends(time)
+    start, stop = FRONT_START, ends[-1] + PHASE_END_LEAD
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise ReadingError("the front-end record has too few points to average")
+    span = time[inside][-1] - time[inside][0]
+    plate = record["i(v.xplate.vsense1)"] + record["i(v.xplate.vsense2)"]
+    difference = record["v(vrefp)"] - record["v(vrefn)"]
+    into_phase = (time - CLOCK_START) % PHASE
+    settled = inside & (into_phase >= LATE_PHASE[0]) & (into_phase <= LATE_PHASE[1])
+    if settled.sum() < 10:
+        raise ReadingError("the front-end record has too few points in the settled part of its phases")
+    return {
+        "plate_mean": float(np.trapezoid(plate[inside], time[inside]) / span),
+        "plate_settled": float(plate[settled].mean()),
+        "dv_mean": float(np.trapezoid(difference[inside], time[inside]) / span),
+        "dv_end": float(np.interp(ends, time, difference).mean()),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 def check_log(text, deck):
@@ -328,7 +407,18 @@ def prepare(folder, header, netlist):
         if not (target.exists() and target.samefile(source)):
             shutil.copyfile(source, target)
     for deck in DECKS:
+        if deck in FRONT:
+            continue
         shutil.copyfile(BENCHES / f"{deck}.sp", folder / f"{deck}.sp")
+    for name in BENCH_FILES:
+        shutil.copyfile(BENCHES / name, folder / name)
+    front = (BENCHES / "model_front.sp").read_text()
+    for deck, first in FRONT.items():
+        text, count = re.subn(r"(?m)^\.param first = 1$", f".param first = {first}", front)
+        text, found = re.subn(r"\bfront\.txt\b", f"{deck}.txt", text)
+        if count != 1 or found != 1:
+            raise ReadingError("model_front.sp has no single '.param first = 1' or front.txt")
+        (folder / f"{deck}.sp").write_text(text)
 
     # one thread a run, on top of the start-up file in force or signoff's settings
     start_up = Path(os.environ.get("SPICE_USERINIT_DIR", Path.home())) / ".spiceinit"
@@ -385,6 +475,19 @@ def vdd_of(record):
 def parameters(folder, logs):
     """Model parameters and extra figures from the records and logs of one folder."""
     values, extra = {}, {}
+
+    records = {deck: read_wrdata(folder / f"{deck}.txt") for deck in FRONT}
+    front = front_offset(records["model_front_high"], records["model_front_low"])
+    values["front_offset_uv"] = front["offset"] * 1e6
+    extra["front_leak"] = front["leak"]
+    for pattern in ("high", "low"):
+        extra[f"front_drift_{pattern}_uv"] = front[f"drift_{pattern}"] * 1e6
+        extra[f"front_y1_mean_{pattern}_mv"] = front[f"mean_{pattern}"] * 1e3
+    levels = front_levels(records["model_front_high"])
+    values["plate_ma"] = levels["plate_settled"] * 1e3
+    values["plate_mean_ma"] = levels["plate_mean"] * 1e3
+    values["dv_mv"] = levels["dv_end"] * 1e3
+    values["dv_mean_mv"] = levels["dv_mean"] * 1e3
 
     dc_log = logs["model_ota_dc"]
     check_common_modes(measures(dc_log, ["ota1_cm_v", "ota2_cm_v"]))
@@ -453,7 +556,42 @@ def parameters(folder, logs):
 
 ORDER = ("ota1_gain", "ota2_gain", "ota1_tau_ns", "ota2_tau_ns", "ota1_slew_v_us", "ota2_slew_v_us",
          "ota1_swing_v", "ota2_swing_v", "comparator_offset_mv", "comparator_hysteresis_mv",
-         "ota1_noise_white_nv", "ota1_noise_corner_hz", "ota1_noise_uvrms")
+         "ota1_noise_white_nv", "ota1_noise_corner_hz", "ota1_noise_uvrms",
+         "front_offset_uv", "plate_ma", "plate_mean_ma", "dv_mv", "dv_mean_mv")
+
+
+def measure(folder, header, netlist):
+    """Run every block deck in folder; returns the parameters, extra figures and CPU seconds."""
+    prepare(folder, header, netlist)
+    runs = run_all(folder)
+    values, extra = parameters(folder, {deck: text for deck, (text, _) in runs.items()})
+
+    # parameters whose swing differs by sign get both
+    for number in (1, 2):
+        positive, negative = extra[f"ota{number}_swing_pos_v"], extra[f"ota{number}_swing_neg_v"]
+        if abs(abs(positive) - abs(negative)) > 0.05 * values[f"ota{number}_swing_v"]:
+            values[f"ota{number}_swing_pos_v"] = positive
+            values[f"ota{number}_swing_neg_v"] = negative
+    names = list(ORDER) + [name for name in values if name not in ORDER]
+    return {name: values[name] for name in names}, extra, {deck: seconds for deck, (_, seconds) in runs.items()}
+
+
+def show(values, extra, seconds):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in extra.items():
+        if name not in values:
+            print(f"{name} = {value:.6g}")
+    for deck, cpu in seconds.items():
+        print(f"{deck}_cpu_s = {cpu:.1f}")
+    print(f"block_runs_cpu_s = {sum(seconds.values()):.1f}")
+
+
+def write_parameters(out, values):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    part = out.with_name(out.name + ".part")
+    part.write_text("".join(f"{name} {value:.6g}\n" for name, value in values.items()))
+    part.replace(out)
 
 
 def main(argv=None):
@@ -475,34 +613,12 @@ def main(argv=None):
     try:
         if out.exists():
             out.unlink()
-        prepare(folder, Path(args.header), Path(args.netlist))
-        runs = run_all(folder)
-        values, extra = parameters(folder, {deck: text for deck, (text, _) in runs.items()})
+        values, extra, seconds = measure(folder, Path(args.header), Path(args.netlist))
     except ReadingError as error:
         print(f"block_runs: {error}", file=sys.stderr)
         return 1
-
-    # parameters whose swing differs by sign get both
-    for number in (1, 2):
-        positive, negative = extra[f"ota{number}_swing_pos_v"], extra[f"ota{number}_swing_neg_v"]
-        if abs(abs(positive) - abs(negative)) > 0.05 * values[f"ota{number}_swing_v"]:
-            values[f"ota{number}_swing_pos_v"] = positive
-            values[f"ota{number}_swing_neg_v"] = negative
-    names = list(ORDER) + [name for name in values if name not in ORDER]
-
-    for name in names:
-        print(f"{name} = {values[name]:.6g}")
-    for name, value in extra.items():
-        if name not in values:
-            print(f"{name} = {value:.6g}")
-    for deck, (_, seconds) in runs.items():
-        print(f"{deck}_cpu_s = {seconds:.1f}")
-    print(f"block_runs_cpu_s = {sum(seconds for _, seconds in runs.values()):.1f}")
-
-    out.parent.mkdir(parents=True, exist_ok=True)
-    part = out.with_name(out.name + ".part")
-    part.write_text("".join(f"{name} {values[name]:.6g}\n" for name in names))
-    part.replace(out)
+    show(values, extra, seconds)
+    write_parameters(out, values)
     return 0
 
 
