@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import math
 import os
 import re
 import statistics
@@ -134,6 +135,7 @@ def main(argv=None):
         values, extra, seconds = block_runs.measure(folder, Path(os.environ["SIGNOFF_HEADER"]),
                                                     Path(os.environ["SIGNOFF_NETLIST"]))
         block_runs.show(values, extra, seconds)
+        print(f"ota1_gain_db = {20 * math.log10(values['ota1_gain']):.6f}")
         parameter_file = write_parameters(folder, values)
 
         program = compile_model(folder)
@@ -142,6 +144,10 @@ def main(argv=None):
         model, printed = model_reading(folder, program, parameter_file, values, AGREEMENT_SEED,
                                        label="model_quiet", noise=False)
         print(f"model_mt = {model:.6f}")
+        negative, _ = model_reading(folder, program, parameter_file, values, AGREEMENT_SEED,
+                                    field=-FIELD_MT, label="model_quiet_m100", noise=False)
+        print(f"model_m100_mt = {negative:.6f}")
+        print(f"span_error_pct = {((model - negative) / 2 / FIELD_MT - 1) * 100:.6f}")
         print(f"model_y1_peak_v = {float(printed['y1_peak_v']):.6g}")
         print(f"model_y2_peak_v = {float(printed['y2_peak_v']):.6g}")
 
