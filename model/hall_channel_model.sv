@@ -13,6 +13,8 @@ module hall_channel_model (
     // Parameters, overridden by +params=FILE and plusargs
     // ------------------------------------------------------------------------
     real field_mt               = 100.0;
+    real field2_mt              = 0.0;     // field from bit step_bit on
+    integer step_bit            = -1;      // -1: no field step
     real offset_mv              = 0.0;     // plate bridge offset, -offset in orientation A
     real sensitivity            = 110.0;   // V/(A T)
     real plate_ma               = 1.0;
@@ -230,6 +232,8 @@ module hall_channel_model (
         if ($value$plusargs("params=%s", params_path))
             read_params(params_path);
         void'($value$plusargs("field_mt=%f", field_mt));
+        void'($value$plusargs("field2_mt=%f", field2_mt));
+        void'($value$plusargs("step_bit=%d", step_bit));
         void'($value$plusargs("offset_mv=%f", offset_mv));
         void'($value$plusargs("set_mismatch=%f", set_mismatch));
         void'($value$plusargs("ota1_gain=%f", ota1_gain));
@@ -291,6 +295,11 @@ module hall_channel_model (
             // phase k: DCLK high after the gap
             dclk = 1'b1;
             #(PHASE_NS - GAP_NS);
+
+            // field step, sampled first in the phase that ends with bit
+            // step_bit
+            if (step_bit >= 0 && written >= step_bit && $realtime >= RECORD_NS)
+                hall_v = sensitivity * field2_mt * 1e-3 * plate_ma * 1e-3;
 
             // transfers of phase k: the set that sampled in phase k-1 with
             // the decision of phase k-1; y1 of phase k-1 into integrator 2

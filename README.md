@@ -87,9 +87,13 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 | `make bench BENCH=span CORNER=ss_cold` | one bench at one corner |
 | `make layout` | draws the first integrator into build/gds/integrator1.gds |
 | `make extract` | the layout, its Magic extraction and the extraction with its fingers joined |
-| `make unit` | the tests of the reading code, the loop-gain code, the finger joining and the plate model |
+| `make unit` | the tests of the reading code, the loop-gain code, the finger joining, the plate model, the block runs and the model sweeps |
 | `make test` | the unit tests, then `signoff run` whole on every configuration |
 | `make crossings` | outside CI: the span at the eight vertices of process, supply and temperature with the passives both ways, and the block benches at the crossings; writes the tables of the design notes, section 4 |
+| `make overload` | outside CI: one reading at +150 mT with 5 mV of plate offset at ss_cold, with the peaks of y1 and y2 |
+| `make decimator` | the decimator's self-checking bench and reset test in Icarus |
+| `make sweeps` | outside CI: the model's long sweeps at tt (transfer, overload and recovery, offset fold against set mismatch, resolution against field, bitstream spectrum), CSV files in `build/sweeps`, about 4 minutes of one core |
+| `make plots` | the datasheet plots in `doc/plots` from the sweeps, the OTA1 loop bench at tt and the drawn first integrator |
 | `bash .ci/run` | installs what the tests use, runs `make test` and prints the pending list |
 
 Run 3 of .ci/run, on a clean clone of commit 4df7f1f with an empty HOME and the shared documents beside it, took 5,328 s (88.8 minutes) and ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for the first integrator, with exit code 0. The machine's 8 cores were shared with other simulations for most of that run, so its time is an upper bound; the landing run of .ci/run on commit 5d2d04e, whose circuits and benches are the same, took 2,231 s (37.2 minutes). In run 3 one reading at +100 mT at tt cost 1,084 CPU-seconds (18.1 minutes) with every core busy, at 273 accepted time points a microsecond and 5.1e5 Newton iterations, and the reading at -100 mT 770 CPU-seconds. A reading of the previous decision path (the strobe held for the whole gap), on the schematic of the first integrator and alone on the machine, took 301 CPU-seconds (design notes, section 2); no reading of the present circuit has been timed on an idle machine. The 4-minute target is missed and stays in the pending list.
@@ -102,10 +106,13 @@ Run 3 of .ci/run, on a clean clone of commit 4df7f1f with an empty HOME and the 
 | layout/ | the drawing script of the first integrator, its extraction settings and the finger joining |
 | benches/ | ngspice decks, the plate model and the bench sources |
 | rtl/ | the sinc3 decimator |
-| scripts/ | the reading code, the loop-gain code, the crossing runs and the Icarus harness of the decimator |
+| model/ | the real-number model of the channel |
+| tb/ | the decimator's bench, its reset test and their command script |
+| flow/ | the decimator's OpenROAD flow script, settings and constraints |
+| scripts/ | the reading code, the loop-gain code, the crossing runs, the Icarus harness of the decimator, the block runs and bench of the model, its sweeps and the plots |
 | tests/ | unit tests, their cases and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs |
-| doc/ | the design review, the design notes and the generated crossing tables |
+| doc/ | the datasheet and its plots, the design review, the design notes and the generated crossing tables |
 
-The tools used are ngspice 45, Icarus Verilog 13, KLayout's Python module, Magic and netgen (through `signoff`), Python 3.11 with NumPy and pytest, and `signoff`, with the SKY130 PDK under `PDK_ROOT`.
+The tools used are ngspice 45, Icarus Verilog 13, KLayout's Python module, Magic and netgen (through `signoff`), Yosys and OpenROAD through the kit's OpenROAD flow scripts under `FLOW_HOME`, jq, Python 3.11 with NumPy and pytest, and `signoff`, with the SKY130 PDK under `PDK_ROOT`. The plots also need Matplotlib.
