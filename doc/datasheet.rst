@@ -1,0 +1,185 @@
+=====================================
+azure-spin Hall channel datasheet
+=====================================
+
+1. Description
+==============
+
+azure-spin is the magnetic-field channel of an automotive position-sensing
+chip on SKY130. A spinning-current Hall plate is read directly by a
+double-sampled, second-order, 1-bit switched-capacitor delta-sigma
+modulator. The two sampling sets of the first integrator take the two
+spinning orientations of the plate, so the Hall voltage enters the loop at
+DC and the plate's offset alternates at half the 2 MS/s sample rate, where
+the sinc3 decimator by 128 has a zero. The sampling capacitor of each set is
+also its feedback DAC, so full scale is set by the reference difference
+alone: 22.0 mV, or 200 mT at 1 mA of plate current.
+
+The channel resolves +-150 mT with full scale at +-200 mT, runs from one
+1.62 to 1.98 V supply shared with the chip's logic, and works from -40 to
+125 C. One reading is the decimator's output after 512 bits (256 clock
+cycles).
+
+.. code-block:: text
+
+    IBP -> plate_bias -> spin_switch <-> H1..H4 (plate) -> integrator1 -> integrator2 -> comparator -> DOUT
+    IBO -> ota_bias -> OTA1, OTA2       VREFP, VREFN -> DAC1, DAC2       VCMI, VCMO -> integrators
+    CLK -> phase_logic: phiA, phiB, early phases, spin drive, strobe, DAC selects, DOUT and DCLK
+    DOUT, DCLK -> sinc3_decimator -> 23-bit reading
+
+2. Ports
+========
+
+The channel top, ``hall_channel``, and the decimator have the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, 0 V
+     - supply of every analog block
+   * - CLK
+     - input
+     - 1 MHz, 50 %
+     - clock
+   * - IBP
+     - input
+     - 100 uA sunk
+     - plate bias reference, mirrored 1:10
+   * - IBO
+     - input
+     - 10 uA sunk
+     - OTA bias reference
+   * - VREFP, VREFN
+     - input
+     - 0.421 V, 0.399 V
+     - DAC references
+   * - VCMI, VCMO
+     - input
+     - 0.30 V, 0.60 V
+     - integrator input and output common modes
+   * - H1 to H4
+     - inout
+     - 0 to 1.2 V
+     - plate terminals in ring order
+   * - DOUT
+     - output
+     - logic
+     - bitstream, one bit a phase
+   * - DCLK
+     - output
+     - 2 MHz
+     - high during each phase; falls at its end, when the decimator takes
+       DOUT
+   * - dclk, dout, rst_n
+     - decimator inputs
+     - logic
+     - DCLK, DOUT and an active-low asynchronous reset
+   * - data[22:0], valid
+     - decimator outputs
+     - logic
+     - signed sinc3 output, full scale +-2,097,152, and its strobe, one in
+       128 bits
+
+3. Operating conditions
+=======================
+
+The figures of section 4 hold under the conditions below. The references,
+common modes and bias currents come from the chip through 100 ohm and
+1 Mohm respectively.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - supply (V)
+     - 1.62
+     - 1.80
+     - 1.98
+   * - temperature (C)
+     - -40
+     - 27
+     - 125
+   * - clock (MHz)
+     -
+     - 1.0
+     -
+   * - plate current (mA)
+     -
+     - 1.0
+     -
+   * - field (mT)
+     - -200
+     -
+     - 200
+
+The corners of the table in section 4 are tt (tt, 1.80 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+125 C, resistors and capacitors low).
+
+4. Performance
+==============
+
+@PERFORMANCE@
+
+5. First integrator layout
+==========================
+
+The first integrator is drawn by ``layout/integrator1.py`` with klayout.db.
+Cs1 of both sets and Cf1 lie in one interleaved common-centroid array of MIM
+units, ringed by dummies, and OTA1's input pair is interdigitated and
+common-centroid with dummies. The block is DRC clean in the kit's KLayout
+deck and in Magic's full rules, and LVS clean in Magic and netgen
+(@RUN@).
+
+.. image:: plots/integrator1_layout.png
+
+@AREA@
+
+6. Real-number model
+====================
+
+``model/hall_channel_model.sv`` runs the loop one phase a step in Icarus.
+Per phase it samples the plate on the set of that phase, with the bridge
+offset changing sign between the orientations and a set A/B gain
+mismatch, adds kT/C of the sampling and the transfer, and transfers through
+each integrator with the OTA's finite gain, settling time constant, slew
+rate and output limits. OTA1's noise is white above a 1/f corner, both
+from .noise; the comparator has an offset and a hysteresis. The front end's
+own offset (plate drive, switches and the drawn first integrator) is taken
+from a run of the front end at zero field. Every parameter comes from a
+block run at the corner of the model bench.
+
+The model writes the bitstream that a transistor record gives the reading
+code, so both pass through the same decimator and reading. The table gives
+the parameters at the three corners (@RUN@).
+
+@PARAMETERS@
+
+7. Model sweeps
+===============
+
+@SWEEPS@
+
+8. Decimator
+============
+
+``rtl/sinc3_decimator.sv`` integrates DOUT three times at the bit rate and
+differentiates three times at the output rate; every register runs on the
+falling edge of DCLK. It is checked against a direct sinc3 weighted sum on
+the model's bitstreams, full-scale streams of both signs and a reset in the
+middle of a stream, and in a reset test that counts every unknown output
+bit. The stock OpenROAD flow of the kit routes it for sky130hd with a 500 ns
+clock, and times it at the slow and fast Liberty corners with a 5 % derate.
+DOUT's input delay is 2.4 to 20 ns after the DCLK fall, so the hold slack
+covers the boundary between the channel and the logic.
+
+@DECIMATOR@
