@@ -269,6 +269,65 @@ to 104 fF on the top plates, 168 fF on the bottom plates and 236 and 269 fF
 on the two summing nodes, against 30, 40 and 60 fF estimated. The two sets
 differ by 0.3 fF on about 99 fF at their top plates.
 
+1.5 Real-number model
+---------------------
+
+**The model missed the hot offsets.** With the block parameters of the
+first list alone (OTA gain, settling, slew and limits, the comparator, OTA1's
+noise) the model read 99.80 mT at +100 mT at ff_hot, while the crossing runs
+gave the channel offsets of -0.1 to -0.4 mT at the slow hot vertices and up
+to -0.7 mT at the fast hot ones. The offset comes from the front end as
+drawn and does not scale with the transfer's charge, so no OTA figure
+carries it. A block run of the plate drive, the plate and the extracted
+first integrator at zero field now measures it (benches/model_front.sp).
+The decision is fed from a bench source, two phases high and two low, so y1
+holds; the drift of y1 over whole cycles is the offset less the finite
+gain's leak, and two patterns that hold y1 on either side of zero give both.
+At tt it read -22.7 uV (-0.20 mT) with a leak that matches a gain of 5,565,
+against 5,645 from the OTA's own run.
+
+**Noise referred twice.** .noise refers OTA1's noise to the plate side of
+Cs1 through the continuous noise gain (Cs1 + Cf1) / Cs1. A transfer keeps
+only the summing node's noise at the instant the top plates open, so the
+first model carried twice the OTA's input noise, 112 uV a sample at tt, and
+a resolution near the 0.1 mT limit. The model now scales the density by
+Cs1 / (Cs1 + Cf1) before it applies the settling's noise bandwidth, 1 / (4
+tau): 56 uV a sample at tt, 0.054 mT rms over 32 seeds.
+
+**Icarus 13 and a string case.** A case on a string with several labels
+for one empty statement left every later label unmatched, with VVP errors
+on stderr and a zero exit status, so the model ran with its defaults and
+read 96.08 mT. The parameter names are compared one by one, and the model
+bench fails on any text on stderr.
+
+**An integrator output that alternates by phase.** In the block runs of the
+extracted first integrator, y1 at the end of each phase sits about 1.1 mV
+higher after set A's transfers than after set B's, with no net drift
+(front-end run at tt), so a single transfer seems 1.3 mV off at a 22 mV
+step. It is a level that depends on which set's Cs1 hangs
+on the summing node, not a charge, so the loop integrates none of it; the
+model leaves it out.
+
+**The offset fold is far below the plan's estimate.** The model's zero shift
+for a set A/B gain mismatch d is about d/2 times 3.7 mV (model sweeps), not
+d/2 times 27 mV: y1 takes up most of the offset's tone at half the sample
+rate, which leaves the bitstream's content there at 0.02 to 0.04 of full
+scale. The transistor zero shifts of offset_fold therefore do not come from
+the capacitor match, which the model has no other way to carry.
+
+**ota_bias needs gmin stepping.** No DC operating point of a deck with
+ota_bias converges by Newton steps alone, whatever the swept source; the
+VBN replica loop with the cascode biases needs gmin stepping. The gain and
+swing of the OTAs are therefore taken from a slow, servoed transient. At tt
+its gain agrees with an AC analysis at 10 Hz to 0.01 %.
+
+1.6 Decimator
+-------------
+
+**Icarus 13 and $isunknown.** Inside a task, ``$isunknown`` of a
+concatenation took the wrong branch while its value printed 0. The bench and
+the reset test check each bit with ``!==``.
+
 2. Simulation
 =============
 

@@ -255,12 +255,13 @@ module hall_channel_model (
         ota2_high = (ota2_swing_pos_v != 0.0) ? ota2_swing_pos_v : ota2_swing_v;
         ota2_low  = (ota2_swing_neg_v != 0.0) ? ota2_swing_neg_v : -ota2_swing_v;
 
-        // kT/C of the sampling and the transfer, both sides, referred to
-        // the plate
         if (noise == 0) begin
             ktc_scale           = 0.0;
             ota1_noise_white_nv = 0.0;
         end
+
+        // kT/C of the sampling and the transfer, both sides, referred to
+        // the plate
         ktc_v = ktc_scale * $sqrt(4.0 * BOLTZMANN * (temp_c + 273.15) / (cs1_pf * 1e-12));
 
         // .noise refers OTA1's noise to the plate side of Cs1 through the
