@@ -53,6 +53,11 @@ decimator:
 crossings: extract
 	$(PYTHON) scripts/crossings.py
 
+# outside CI: one reading at +150 mT with 5 mV of plate offset at ss_cold,
+# with the peaks of y1 and y2
+overload: extract
+	$(SIGNOFF) sim crossings/crossings.toml overload --corner ss_cold
+
 # ----------------------------------------------------------------------------
 # Sweeps and plots, outside CI
 # ----------------------------------------------------------------------------

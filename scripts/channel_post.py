@@ -233,7 +233,20 @@ def one_reading(folder):
     print(f"reading_mt = {value:.6f}")
 
 
-BENCHES = {"reading": one_reading, "span": span, "offset_fold": offset_fold, "ripple": ripple, "offset_sigma": offset_sigma}
+def overload(folder):
+    """A reading near the top of the resolved range, with the peaks of y1 and y2."""
+    record = Record(folder, "overload")
+    value, figures = record.reading(field=150.0)
+    show("overload", figures)
+    run_costs(folder, ["overload"])
+    inside = (record.time >= RECORD_START) & (record.time <= RECORD_END)
+    for stage in ("y1", "y2"):
+        difference = column(record.data, f"{stage}p") - column(record.data, f"{stage}n")
+        print(f"{stage}_peak_v = {float(np.max(np.abs(difference[inside]))):.6g}")
+    print(f"reading_mt = {value:.6f}")
+
+
+BENCHES = {"reading": one_reading, "overload": overload, "span": span, "offset_fold": offset_fold, "ripple": ripple, "offset_sigma": offset_sigma}
 
 
 def main(argv=None):
