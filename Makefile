@@ -11,7 +11,7 @@ CORNER   ?= tt
 MODEL_PARAMETERS := build/signoff/hall_channel.sim.model/spec/model/tt/model_parameters.txt
 OTA1_LOOP        := build/signoff/hall_channel.sim.ota1_loop/spec/ota1_loop/tt/loop.txt
 
-.PHONY: reading layout extract test unit signoff bench decimator crossings sweeps plots clean
+.PHONY: reading layout extract test unit signoff bench decimator crossings overload sweeps plots clean
 
 # one channel reading at +100 mT at the typical corner
 reading: extract
