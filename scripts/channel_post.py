@@ -239,10 +239,13 @@ def overload(folder):
     value, figures = record.reading(field=150.0)
     show("overload", figures)
     run_costs(folder, ["overload"])
-    inside = (record.time >= RECORD_START) & (record.time <= RECORD_END)
-    for stage in ("y1", "y2"):
-        difference = column(record.data, f"{stage}p") - column(record.data, f"{stage}n")
-        print(f"{stage}_peak_v = {float(np.max(np.abs(difference[inside]))):.6g}")
+    # the loop is still leaving its start-up at 20 us, so the steady peaks
+    # are also taken from 40 us on
+    for label, start in (("peak", RECORD_START), ("steady_peak", 40e-6)):
+        inside = (record.time >= start) & (record.time <= RECORD_END)
+        for stage in ("y1", "y2"):
+            difference = column(record.data, f"{stage}p") - column(record.data, f"{stage}n")
+            print(f"{stage}_{label}_v = {float(np.max(np.abs(difference[inside]))):.6g}")
     print(f"reading_mt = {value:.6f}")
 
 
