@@ -314,3 +314,41 @@ def test_missing_netlist_makes_the_command_fail(tmp_path, capsys):
     assert status == 1
     assert "absent.spice" in capsys.readouterr().err
     assert not (tmp_path / "run" / "model_parameters.txt").exists()
+
+
+# ----------------------------------------------------------------------------
+# Front end at zero field
+# ----------------------------------------------------------------------------
+def front_record(offset, leak, start_level, pattern_sign, phases=72):
+    """y1 held through each phase, stepped at its start by the decision,
+    the offset and the leak; the decisions go two up, two down."""
+    levels = [start_level]
+    for index in range(phases):
+        decision = pattern_sign * (1 if (index // 2) % 2 == 0 else -1)
+        levels.append(levels[-1] * (1 - leak) + offset - decision * 0.022)
+    time = np.arange(0, 6e-6 + phases * PHASE, 5e-9)
+    index = np.clip(np.floor((time - 6e-6) / PHASE).astype(int) + 1, 0, phases)
+    y1 = np.array(levels)[index]
+    return {"time": time, "v(retp)": 0.6 + y1 / 2, "v(retn)": 0.6 - y1 / 2}
+
+
+def test_front_offset_known_answer():
+    high = front_record(-20e-6, 2e-4, -0.030, 1)
+    low = front_record(-20e-6, 2e-4, 0.025, -1)
+    found = block_runs.front_offset(high, low)
+    assert found["offset"] == pytest.approx(-20e-6, abs=1e-6)
+    assert found["leak"] == pytest.approx(2e-4, rel=0.05)
+
+
+def test_front_offset_needs_two_levels_of_y1():
+    high = front_record(-20e-6, 2e-4, 0.001, 1)
+    low = front_record(-20e-6, 2e-4, 0.002, 1)
+    with pytest.raises(ReadingError):
+        block_runs.front_offset(high, low)
+
+
+def test_front_drift_missing_column():
+    record = front_record(0, 0, 0, 1)
+    del record["v(retn)"]
+    with pytest.raises(ReadingError):
+        block_runs.front_drift(record)
