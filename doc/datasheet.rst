@@ -128,7 +128,24 @@ The corners of the table in section 4 are tt (tt, 1.80 V, 27 C), ss_cold
 4. Performance
 ==============
 
-@PERFORMANCE@
+The table gives every row of the specification with its figure at each
+corner where the row asks for it, from run 4 of .ci/run (README, section 5).
+A transistor figure is marked extracted where the first integrator is its
+extraction and the other blocks are schematics with estimated wire loads,
+and schematic where no drawn block takes part. Each binding row is met.
+
+@PERFTABLE@
+
+The channel benches also give the figures below (same run).
+
+@EXTRATABLE@
+
+With 5 mV of plate offset at +150 mT, one transistor reading at ss_cold
+gave 149.583 mT, with y1 and y2 peaking at 0.072 and 0.141 V differential
+from 40 us on, and y2 at 0.362 V while the loop leaves its start-up at
+20 us, against an OTA2 swing of 0.49 V at that corner (make overload,
+outside CI, commit dd87272).
+
 
 5. First integrator layout
 ==========================
@@ -138,11 +155,9 @@ Cs1 of both sets and Cf1 lie in one interleaved common-centroid array of MIM
 units, ringed by dummies, and OTA1's input pair is interdigitated and
 common-centroid with dummies. The block is DRC clean in the kit's KLayout
 deck and in Magic's full rules, and LVS clean in Magic and netgen
-(@RUN@).
+(run 4 of .ci/run). It covers @AREA@ um2, about 226 um by 460 um.
 
 .. image:: plots/integrator1_layout.png
-
-@AREA@
 
 6. Real-number model
 ====================
@@ -167,7 +182,50 @@ the parameters at the three corners (@RUN@).
 7. Model sweeps
 ===============
 
-@SWEEPS@
+The sweeps run the model at tt with the parameters of its block runs in
+run 4 of .ci/run (``make sweeps``, outside CI). Each reading is taken as a
+transistor reading is: the sinc3 output after 512 bits, scaled by the
+reference difference and plate current of the front end's block run.
+
+**Transfer.** The quiet model (no noise) reads @T_ZERO@ mT at zero field and
+a span error of @T_SPAN@ % at +-100 mT. Over +-150 mT the worst error is
+@T_WORST@ mT and the integral nonlinearity against the best straight line is
+@T_INL@ mT (@T_INLPCT@ % of full scale). At +-200 mT the reading clips at
+@T_CLIP@ mT.
+
+.. image:: plots/transfer.png
+
+**Overload.** The table gives the peaks of y1 and y2 (differential, at the
+end of each phase) with 5 mV of plate offset, against the output limits of
+OTA1 and OTA2 from their block runs (@SWING1@ and @SWING2@ V). After a field
+step from -200 or +200 mT back to +100 mT the reading is within 0.1 mT of
+its steady value after @REC_LOW@ and @REC_HIGH@ output words; three words
+is the least that a sinc3 can take.
+
+@OVERTABLE@
+
+**Offset fold.** The table gives the change of the zero-field reading as the
+plate offset goes from 0 to 5 mV, for a gain mismatch between set A and set
+B, against the 0.25 mT limit (quiet model).
+
+@FOLDTABLE@
+
+**Resolution.** The rms spread of readings over 32 seeds lies between
+@RES_MIN@ and @RES_MAX@ mT from -150 to +150 mT, against 0.1 mT.
+
+.. image:: plots/resolution.png
+
+**Spectrum.** A bitstream of 65,536 bits at +100 mT holds @SPEC_NOISE@ dBFS
+of noise up to 7.81 kHz, and its noise rises at @SPEC_SLOPE@ dB a decade
+above the band, as a second-order loop gives.
+
+.. image:: plots/spectrum.png
+
+**OTA1 loop gain.** The five tones of ota1_loop at tt in the same run, with
+the crossing and the margin.
+
+.. image:: plots/ota1_loop.png
+
 
 8. Decimator
 ============

@@ -315,6 +315,15 @@ rate, which leaves the bitstream's content there at 0.02 to 0.04 of full
 scale. The transistor zero shifts of offset_fold therefore do not come from
 the capacitor match, which the model has no other way to carry.
 
+**y2 runs higher in the transistors than in the model.** At +150 mT with
+5 mV of plate offset at ss_cold, the channel's y2 peaked at 0.141 V
+differential from 40 us on (make overload), against 0.10 to 0.11 V in the
+model with the block parameters of ss_cold, with and without its noise.
+y1 agreed within 20 %. The peak of 0.362 V in the same run came at 20 us,
+while the loop still left its start-up. Both stay inside OTA2's 0.49 V at
+that corner. The model's overload figures therefore understate y2 by about
+a quarter; the cause is not found.
+
 **ota_bias needs gmin stepping.** No DC operating point of a deck with
 ota_bias converges by Newton steps alone, whatever the swept source; the
 VBN replica loop with the cascode biases needs gmin stepping. The gain and
