@@ -31,9 +31,10 @@ The first table holds the findings of the first review.
      - Cs1 is both the sampling and the DAC capacitor, 16 units a set, with
        references 22.0 mV apart, so the sets differ only by the match of two
        arrays.
-     - offset_fold, three seeds at each corner, extracted; model sweep
-       pending
-     - worst 0.141 mT at ss_cold
+     - offset_fold, three seeds at each corner, extracted; the model's
+       sweep of the set A/B gain mismatch
+     - worst 0.141 mT at ss_cold; the model stays within 0.25 mT up to 1 %
+       of mismatch (datasheet, section 7)
    * - 2
      - A standard-Vt PMOS input pair at 0.30 V input common mode needs about
        1.75 V of supply at ss, -40 C.
@@ -81,9 +82,11 @@ The first table holds the findings of the first review.
      - moderate
      - Integrator2 rescaled to 22 mV a unit (C2s 0.5 pF, Cd2 1.0 pF,
        Cf2 0.5 pF).
-     - model overload sweep and a transistor reading at 150 mT, 5 mV offset,
-       ss_cold
-     - not built (pending row model)
+     - model overload sweep with the OTA limits from block runs; a
+       transistor reading at 150 mT, 5 mV offset, ss_cold (make overload)
+     - transistors: y2 0.141 V steady, 0.362 V at the end of start-up,
+       against 0.49 V of OTA2 swing; the model understates y2 by about a
+       quarter (design notes, section 1.5)
    * - 7
      - Broken at FBP/FBN, the summing nodes and the CMFB control node have
        no DC path, so an AC operating point is singular or railed.
