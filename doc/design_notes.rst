@@ -520,6 +520,13 @@ node that switches at its own instant.
 **Agreement with a tight reference.** The channel settings miss the 0.02 mT
 agreement by up to 0.007 mT in three of six readings (section 2).
 
+**CI time.** The CPU time of a reading grows with the load: the +100 mT
+reading at tt cost 1,084 CPU-seconds in CI run 3 with all eight cores busy,
+and 859 in a model bench run beside two others. Each run of .ci/run holds
+42 readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3 and
+the model's fault 3), so it takes most of an hour here; the CI run of each
+issue and its figures are in the README.
+
 4. Crossing runs
 ================
 
