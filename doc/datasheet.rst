@@ -175,48 +175,161 @@ block run at the corner of the model bench.
 
 The model writes the bitstream that a transistor record gives the reading
 code, so both pass through the same decimator and reading. The table gives
-the parameters at the three corners (@RUN@).
+the parameters at the three corners, from model bench runs outside CI
+(signoff sim at ss_cold and ff_hot, and the bench with signoff's tt header
+at tt), with the same block runs as CI. OTA2 never slews in its range, and
+the comparator's hysteresis is at the level of the simulator's own error.
 
-@PARAMETERS@
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA1 DC gain
+     - 5645
+     - 6469
+     - 3796
+   * - OTA2 DC gain
+     - 5595
+     - 6429
+     - 3749
+   * - OTA1 settling time constant (ns)
+     - 7.18
+     - 7.50
+     - 6.51
+   * - OTA2 settling time constant (ns)
+     - 18.26
+     - 18.48
+     - 19.27
+   * - OTA1 slew rate (V/us)
+     - 26.3
+     - 25.0
+     - 26.9
+   * - OTA1, OTA2 output limit, differential (V)
+     - 0.424, 0.414
+     - 0.508, 0.490
+     - 0.302, 0.297
+   * - comparator offset (uV)
+     - -36.6
+     - -14.3
+     - -26.5
+   * - comparator hysteresis (uV)
+     - 0.6
+     - -8.6
+     - 6.1
+   * - OTA1 white noise at the plate side of Cs1 (nV/sqrt(Hz))
+     - 19.1
+     - 14.8
+     - 25.2
+   * - OTA1 1/f corner (kHz)
+     - 12.4
+     - 16.4
+     - 8.8
+   * - OTA1 noise, 100 Hz to 7.81 kHz (uV rms)
+     - 4.75
+     - 4.18
+     - 5.40
+   * - front-end offset at the plate (uV)
+     - -22.7
+     - -10.1
+     - -94.9
+   * - plate current, settled (mA)
+     - 1.0375
+     - 1.0103
+     - 1.1645
+   * - reference difference at the end of a transfer (mV)
+     - 22.000
+     - 22.000
+     - 22.000
+
+Against the transistor reading at +100 mT in the same runs, the quiet model
+read 99.527, 99.611 and 99.025 mT against 99.516, 99.666 and 99.074 mT, an
+agreement of 0.011, 0.055 and 0.049 mT at tt, ss_cold and ff_hot.
 
 7. Model sweeps
 ===============
 
-The sweeps run the model at tt with the parameters of its block runs in
-run 4 of .ci/run (``make sweeps``, outside CI). Each reading is taken as a
+The sweeps ran the model outside CI (``make sweeps``), with the tt
+parameters of a model bench run of the same block runs, whose model read
+99.527 mT against 99.516 mT from the transistors. Each reading is taken as a
 transistor reading is: the sinc3 output after 512 bits, scaled by the
 reference difference and plate current of the front end's block run.
 
-**Transfer.** The quiet model (no noise) reads @T_ZERO@ mT at zero field and
-a span error of @T_SPAN@ % at +-100 mT. Over +-150 mT the worst error is
-@T_WORST@ mT and the integral nonlinearity against the best straight line is
-@T_INL@ mT (@T_INLPCT@ % of full scale). At +-200 mT the reading clips at
-@T_CLIP@ mT.
+**Transfer.** The quiet model (no noise) reads -0.198 mT at zero field and
+a span error of -0.279 % at +-100 mT. Over +-150 mT the worst error is
+-0.621 mT and the integral nonlinearity against the best straight line is
+0.008 mT (0.004 % of full scale). At +-200 mT the reading clips at
++-192.3 mT.
 
 .. image:: plots/transfer.png
 
 **Overload.** The table gives the peaks of y1 and y2 (differential, at the
 end of each phase) with 5 mV of plate offset, against the output limits of
-OTA1 and OTA2 from their block runs (@SWING1@ and @SWING2@ V). After a field
+OTA1 and OTA2 from their block runs (0.424 and 0.414 V). After a field
 step from -200 or +200 mT back to +100 mT the reading is within 0.1 mT of
-its steady value after @REC_LOW@ and @REC_HIGH@ output words; three words
+its steady value after 3 and 4 output words; three words
 is the least that a sinc3 can take.
 
-@OVERTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Field (mT)
+     - Reading (mT)
+     - y1 peak (V)
+     - y2 peak (V)
+   * - -150
+     - -149.779
+     - 0.063
+     - 0.104
+   * - +150
+     - 149.381
+     - 0.070
+     - 0.139
+   * - -200
+     - -192.286
+     - 0.424, at the limit
+     - 0.414, at the limit
+   * - +200
+     - 192.286
+     - 0.424, at the limit
+     - 0.414, at the limit
 
 **Offset fold.** The table gives the change of the zero-field reading as the
 plate offset goes from 0 to 5 mV, for a gain mismatch between set A and set
 B, against the 0.25 mT limit (quiet model).
 
-@FOLDTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Set A/B mismatch (%)
+     - Zero shift (mT)
+   * - 0
+     - -0.001
+   * - 0.05
+     - -0.011
+   * - 0.1
+     - -0.008
+   * - 0.2
+     - -0.001
+   * - 0.5
+     - 0.081
+   * - 1
+     - 0.167
+
+The fold is about seven times smaller than the plan's estimate of d/2 times
+27 mV, because y1 takes up most of the offset's tone at half the sample
+rate (design notes, section 1.5). Below 0.2 % the shift is within the quiet
+model's own scatter of about 0.01 mT.
 
 **Resolution.** The rms spread of readings over 32 seeds lies between
-@RES_MIN@ and @RES_MAX@ mT from -150 to +150 mT, against 0.1 mT.
+0.053 and 0.054 mT from -150 to +150 mT, against 0.1 mT.
 
 .. image:: plots/resolution.png
 
-**Spectrum.** A bitstream of 65,536 bits at +100 mT holds @SPEC_NOISE@ dBFS
-of noise up to 7.81 kHz, and its noise rises at @SPEC_SLOPE@ dB a decade
+**Spectrum.** A bitstream of 65,536 bits at +100 mT holds -64.7 dBFS
+of noise up to 7.81 kHz, and its noise rises at 40 dB a decade
 above the band, as a second-order loop gives.
 
 .. image:: plots/spectrum.png
@@ -240,4 +353,36 @@ clock, and times it at the slow and fast Liberty corners with a 5 % derate.
 DOUT's input delay is 2.4 to 20 ns after the DCLK fall, so the hold slack
 covers the boundary between the channel and the logic.
 
-@DECIMATOR@
+The table gives the decimator's figures from the runs of its benches by
+signoff sim on this code (the same commands that CI runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - decimator_bench failures (seven cases: the model at +100, -100, 0 and +150 mT, all ones, all zeros, a reset mid-stream)
+     - 0
+     - 0
+   * - decimator_reset unknown bits (19,440 checked)
+     - 0
+     - 0
+   * - worst setup slack, slow and fast corners, 5 % derate (ns)
+     - 456.663
+     - at least 0
+   * - worst hold slack, slow and fast corners, 5 % derate (ns)
+     - 0.218
+     - at least 0
+   * - detailed-route violations
+     - 0
+     - 0
+   * - cells, standard-cell area
+     - 1,377 instances, 12,153 um2
+     -
+
+The worst hold path is an integrator bit fed back to itself at the fast
+corner, repaired to the flow's 0.2 ns margin. DOUT holds 2.54 ns of slack at
+the fast corner against its 2.4 ns input delay, with a clock tree of 0.27 to
+0.29 ns at fast and 0.72 to 0.76 ns at slow. With the planted comb fault
+(the third comb's delay loaded every bit) the bench counts 69 failures.
