@@ -128,17 +128,167 @@ The corners of the table in section 4 are tt (tt, 1.80 V, 27 C), ss_cold
 4. Performance
 ==============
 
-The table gives every row of the specification with its figure at each
-corner where the row asks for it, from run 4 of .ci/run (README, section 5).
-A transistor figure is marked extracted where the first integrator is its
-extraction and the other blocks are schematics with estimated wire loads,
-and schematic where no drawn block takes part. Each binding row is met.
+The table gives every row of the specification, and the project's own row
+on OTA1's gain, with its figure at each corner where the row asks for it.
+Transistor figures come from run 3 of .ci/run (README, section 5), with the
+first integrator extracted and the other blocks as schematics with
+estimated wire loads; the circuits have not changed since. Model and logic
+figures come from runs of their benches outside CI on the code that run 4
+of .ci/run tested. Every row is met.
 
-@PERFTABLE@
+.. list-table::
+   :header-rows: 1
 
-The channel benches also give the figures below (same run).
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - span_typical, span error (%)
+     - -1 to 1, tt
+     - -0.225
+     -
+     -
+     - extracted, run 3
+   * - span, span error (%)
+     - -2 to 2
+     - -0.225
+     - -0.230
+     - -0.188
+     - extracted, run 3
+   * - offset_fold, zero shift, worst of 3 seeds (mT)
+     - at most 0.25
+     - 0.098
+     - 0.141
+     - 0.081
+     - extracted, run 3
+   * - ripple, shift of the +100 mT reading (mT)
+     - at most 0.3
+     - 0.060
+     - 0.016
+     - 0.010
+     - extracted, run 3
+   * - ota1_phase_margin, in the channel (deg)
+     - at least 60
+     - 75.6
+     - 77.3
+     - 71.0
+     - extracted, run 3
+   * - ota1_phase_margin, first integrator alone (deg)
+     - at least 60
+     - 75.7
+     - 77.4
+     - 71.2
+     - extracted, run 3
+   * - ota1_noise, 100 Hz to 7.81 kHz (uV rms)
+     - at most 6, tt
+     - 4.75
+     -
+     -
+     - extracted, .noise, an estimate, run 3
+   * - power (mW)
+     - at most 6.5, tt
+     - 3.89
+     - 3.37
+     - 4.66
+     - extracted, run 3
+   * - ota2_phase_margin (deg)
+     - at least 60
+     - 82.7
+     - 86.0
+     - 80.5
+     - extracted, run 3
+   * - model_agreement (mT)
+     - at most 0.5
+     - 0.011
+     - 0.055
+     - 0.049
+     - model against extracted, outside CI
+   * - ota1_gain, own row (dB)
+     - at least 60
+     - 75.0
+     - 76.2
+     - 71.6
+     - model block run, extracted, outside CI
+   * - decimator_bench, failures
+     - 0
+     - 0
+     -
+     -
+     - logic, Icarus, outside CI
+   * - decimator_reset, unknown bits
+     - 0
+     - 0
+     -
+     -
+     - logic, Icarus, outside CI
+   * - decimator setup, hold slack (ns)
+     - at least 0
+     - 456.663, 0.218
+     -
+     -
+     - routed, outside CI
+   * - decimator_route, violations
+     - 0
+     - 0
+     -
+     -
+     - routed, outside CI
+   * - offset_sigma, sigma of 6 seeds (mV), stretch
+     - at most 1
+     - 0.533
+     -
+     -
+     - extracted, run 3
+   * - resolution (mT rms), stretch
+     - at most 0.1
+     - 0.054
+     - 0.045
+     - 0.061
+     - model, outside CI
 
-@EXTRATABLE@
+The channel benches also give the figures below (run 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - plate current, both orientations (mA)
+     - 1.038
+     - 1.010
+     - 1.164
+   * - mirror Vsd (V)
+     - 0.315
+     - 0.250
+     - 0.380
+   * - reading at +100 mT (mT)
+     - 99.516
+     - 99.666
+     - 99.074
+   * - reading at -100 mT (mT)
+     - -100.035
+     - -99.873
+     - -100.551
+   * - OTA1, OTA2 output common-mode error at 20 us (mV)
+     - 0.2, -5.5
+     - 2.8, -4.2
+     - -4.3, -8.4
+   * - OTA1, OTA2 loop crossing (MHz)
+     - 14.4, 7.1
+     - 17.6, 9.2
+     - 12.9, 6.1
+   * - OTA1, OTA2 common-mode step overshoot (%)
+     - 0.5, 3.6
+     - 1.0, 5.6
+     - 0.6, 3.8
+   * - OTA1, OTA2 common-mode settling to 1 % (ns)
+     - 202, 235
+     - 161, 220
+     - 231, 285
 
 With 5 mV of plate offset at +150 mT, one transistor reading at ss_cold
 gave 149.583 mT, with y1 and y2 peaking at 0.072 and 0.141 V differential
@@ -155,7 +305,7 @@ Cs1 of both sets and Cf1 lie in one interleaved common-centroid array of MIM
 units, ringed by dummies, and OTA1's input pair is interdigitated and
 common-centroid with dummies. The block is DRC clean in the kit's KLayout
 deck and in Magic's full rules, and LVS clean in Magic and netgen
-(run 4 of .ci/run). It covers @AREA@ um2, about 226 um by 460 um.
+(run 3 of .ci/run). It covers 104,055 um2, about 226 um by 460 um.
 
 .. image:: plots/integrator1_layout.png
 

@@ -38,7 +38,7 @@ A reading in mT is d dV / (S I), from the decimated value d in -1 to +1 after 51
 
 ## 3 Results
 
-The table gives every row of the locked limits with the figure measured at each corner where the row asks for it. Every figure comes from run 3 of .ci/run on a clean clone of commit 4df7f1f (section 5), from transistors in ngspice with the first integrator extracted from its layout and the other blocks as schematics with estimated wire loads. The model and the decimator's checks are not built yet.
+The table gives every row of the locked limits, and the project's own row on OTA1's gain, with the figure measured at each corner where the row asks for it. The transistor figures come from run 3 of .ci/run on a clean clone of commit 4df7f1f (section 5), with the first integrator extracted from its layout and the other blocks as schematics with estimated wire loads; the circuits and their benches have not changed since. The model and decimator figures come from runs of their benches by `signoff sim` outside CI (the model at tt by its bench with signoff's tt header), with the code that run 4 of .ci/run tested. The datasheet, doc/datasheet.rst, gives the same figures with the model's parameters, its sweeps and the decimator's timing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -51,13 +51,14 @@ The table gives every row of the locked limits with the figure measured at each 
 | ota1_noise, 100 Hz to 7.81 kHz (uV rms) | at most 6 at tt | 4.75 | | | extracted, .noise, an estimate | met |
 | power (mW) | at most 6.5 at tt | 3.89 | 3.37 | 4.66 | extracted | met |
 | ota2_phase_margin (deg) | at least 60 | 82.7 | 86.0 | 80.5 | extracted | met |
-| model_agreement (mT) | at most 0.5 | | | | model | not built, pending |
-| decimator_bench, failures | 0 | | | | logic | not built, pending |
-| decimator_reset, unknown bits | 0 | | | | logic | not built, pending |
-| decimator setup and hold slack (ns) | at least 0 | | | | flow | not built, pending |
-| decimator_route, violations | 0 | | | | flow | not built, pending |
+| model_agreement (mT) | at most 0.5 | 0.011 | 0.055 | 0.049 | model against extracted | met |
+| ota1_gain, own row (dB) | at least 60 | 75.0 | 76.2 | 71.6 | model block run, extracted | met |
+| decimator_bench, failures | 0 | 0 | | | logic, Icarus | met |
+| decimator_reset, unknown bits | 0 | 0 | | | logic, Icarus | met |
+| decimator setup and hold slack (ns) | at least 0 | 456.663, 0.218 | | | routed, slow and fast Liberty | met |
+| decimator_route, violations | 0 | 0 | | | routed | met |
 | offset_sigma, sigma of 6 seeds (mV), stretch | at most 1 | 0.533 | | | extracted | met |
-| resolution (mT rms), stretch | at most 0.1 | | | | model | not built |
+| resolution (mT rms), stretch | at most 0.1 | 0.054 | 0.045 | 0.061 | model | met |
 
 The drawn first integrator covers 104,055 um2, and is DRC and LVS clean in the same run. The channel benches also print the figures below, from the same run. The plate current is the mean over the settled part of each phase.
 
