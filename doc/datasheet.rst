@@ -133,8 +133,8 @@ on OTA1's gain, with its figure at each corner where the row asks for it.
 Transistor figures come from run 3 of .ci/run (README, section 5), with the
 first integrator extracted and the other blocks as schematics with
 estimated wire loads; the circuits have not changed since. Model and logic
-figures come from runs of their benches outside CI on the code that run 4
-of .ci/run tested. Every row is met.
+figures come from runs of their benches outside CI on the code of run 4 of
+.ci/run, which had not finished when this was written. Every row is met.
 
 .. list-table::
    :header-rows: 1
