@@ -524,8 +524,8 @@ agreement by up to 0.007 mT in three of six readings (section 2).
 reading at tt cost 1,084 CPU-seconds in CI run 3 with all eight cores busy,
 and 859 in a model bench run beside two others. Each run of .ci/run holds
 42 readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3 and
-the model's fault 3), so it takes most of an hour here; the CI run of each
-issue and its figures are in the README.
+the model's fault 3), so it takes one to two hours here; the README gives
+the time of each CI run.
 
 4. Crossing runs
 ================
