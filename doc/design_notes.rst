@@ -324,6 +324,13 @@ while the loop still left its start-up. Both stay inside OTA2's 0.49 V at
 that corner. The model's overload figures therefore understate y2 by about
 a quarter; the cause is not found.
 
+**The planted cascode fault.** With the OTA's NMOS cascodes at the minimum
+length, in the schematic and the layout alike, OTA1's gain in the model's
+block run fell from 5,645 to 680 (56.7 dB, against the 60 dB row) at tt.
+The model followed the transistors, 99.265 against 99.261 mT at +100 mT,
+and its span error moved from -0.28 to -0.54 % (signoff sim of the model
+bench at tt on a patched copy). OTA2's gain, on its schematic, fell to 674.
+
 **ota_bias needs gmin stepping.** No DC operating point of a deck with
 ota_bias converges by Newton steps alone, whatever the swept source; the
 VBN replica loop with the cascode biases needs gmin stepping. The gain and
