@@ -132,9 +132,10 @@ The table gives every row of the specification, and the project's own row
 on OTA1's gain, with its figure at each corner where the row asks for it.
 Transistor figures come from run 3 of .ci/run (README, section 5), with the
 first integrator extracted and the other blocks as schematics with
-estimated wire loads; the circuits have not changed since. Model and logic
-figures come from runs of their benches outside CI on the code of run 4 of
-.ci/run, which had not finished when this was written. Every row is met.
+estimated wire loads. Model and logic figures were printed by run 4 of
+.ci/run, which repeated every transistor figure of run 3 and had not
+finished when this was written; runs of the same benches outside CI gave
+the same figures. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -204,37 +205,37 @@ figures come from runs of their benches outside CI on the code of run 4 of
      - 0.011
      - 0.055
      - 0.049
-     - model against extracted, outside CI
+     - model against extracted, run 4
    * - ota1_gain, own row (dB)
      - at least 60
      - 75.0
      - 76.2
      - 71.6
-     - model block run, extracted, outside CI
+     - model block run, extracted, run 4
    * - decimator_bench, failures
      - 0
      - 0
      -
      -
-     - logic, Icarus, outside CI
+     - logic, Icarus, run 4
    * - decimator_reset, unknown bits
      - 0
      - 0
      -
      -
-     - logic, Icarus, outside CI
+     - logic, Icarus, run 4
    * - decimator setup, hold slack (ns)
      - at least 0
      - 456.663, 0.218
      -
      -
-     - routed, outside CI
+     - routed, run 4
    * - decimator_route, violations
      - 0
      - 0
      -
      -
-     - routed, outside CI
+     - routed, run 4
    * - offset_sigma, sigma of 6 seeds (mV), stretch
      - at most 1
      - 0.533
@@ -246,7 +247,7 @@ figures come from runs of their benches outside CI on the code of run 4 of
      - 0.054
      - 0.045
      - 0.061
-     - model, outside CI
+     - model, run 4
 
 The channel benches also give the figures below (run 3).
 
@@ -503,8 +504,8 @@ clock, and times it at the slow and fast Liberty corners with a 5 % derate.
 DOUT's input delay is 2.4 to 20 ns after the DCLK fall, so the hold slack
 covers the boundary between the channel and the logic.
 
-The table gives the decimator's figures from the runs of its benches by
-signoff sim on this code (the same commands that CI runs).
+The table gives the decimator's figures from run 4 of .ci/run; runs of the
+same benches by signoff sim gave the same figures.
 
 .. list-table::
    :header-rows: 1
