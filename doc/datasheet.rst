@@ -402,6 +402,9 @@ agreement of 0.011, 0.055 and 0.049 mT at tt, ss_cold and ff_hot.
 7. Model sweeps
 ===============
 
+The plots of this datasheet are drawn by ``scripts/plots.py`` (``make
+plots``) from the sweeps, the ota1_loop record and the drawn GDS.
+
 The sweeps ran the model outside CI (``make sweeps``), with the tt
 parameters of a model bench run of the same block runs, whose model read
 99.527 mT against 99.516 mT from the transistors. Each reading is taken as a
