@@ -99,7 +99,7 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 Run 3 of .ci/run, on a clean clone of commit 4df7f1f with an empty HOME and the shared documents beside it, took 5,328 s (88.8 minutes) and ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for the first integrator, with exit code 0. The machine's 8 cores were shared with other simulations for most of that run, so its time is an upper bound; the landing run of .ci/run on commit 5d2d04e, whose circuits and benches are the same, took 2,231 s (37.2 minutes). In run 3 one reading at +100 mT at tt cost 1,084 CPU-seconds (18.1 minutes) with every core busy, at 273 accepted time points a microsecond and 5.1e5 Newton iterations, and the reading at -100 mT 770 CPU-seconds. A reading of the previous decision path (the strobe held for the whole gap), on the schematic of the first integrator and alone on the machine, took 301 CPU-seconds (design notes, section 2); no reading of the present circuit has been timed on an idle machine. The 4-minute target is missed and stays in the pending list.
 
-Run 4 of .ci/run, on a clean clone of commit d9d77bf, the first with the model, the decimator's checks and flow and the two new planted faults, started on the same machine during the last 20 minutes of run 3; the commits since then change only documentation and the wording of the pending list. By 83 minutes into the run its benches had printed the figure of every row but offset_sigma, each met and equal to run 3 and to the runs outside CI; the planted faults and the first integrator's configuration were still to run, and the run had not finished when this was written, so its verdict and time are not given here. Its 42 readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3 and the model's fault 3) take most of two hours on this machine, against the 45-minute limit (pending row ci_time).
+Run 4 of .ci/run, on a clean clone of commit d9d77bf, the first with the model, the decimator's checks and flow and the two new planted faults, started on the same machine during the last 20 minutes of run 3; the commits since then change only documentation and the wording of the pending list. After 5,418 s of benches signoff passed all 15 items of the channel's specification, every figure equal to run 3 and to the runs outside CI; the planted faults and the first integrator's configuration were still running when this was written, so the run's verdict and time are not given here. Its 42 readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3 and the model's fault 3) take most of two hours on this machine, against the 45-minute limit (pending row ci_time).
 
 ## 6 Files
 
