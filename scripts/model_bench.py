@@ -127,7 +127,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Model bench: block runs, model and transistor readings.")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--no-transistors", action="store_true",
-                        help="skip the transistor reading (while designing only)")
+                        help="block runs and the model only, without the transistor reading")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder).resolve()
 
