@@ -130,12 +130,10 @@ The corners of the table in section 4 are tt (tt, 1.80 V, 27 C), ss_cold
 
 The table gives every row of the specification, and the project's own row
 on OTA1's gain, with its figure at each corner where the row asks for it.
-Transistor figures come from run 3 of .ci/run (README, section 5), with the
+Every figure comes from run 5 of .ci/run (README, section 5), with the
 first integrator extracted and the other blocks as schematics with
-estimated wire loads. Model and logic figures were printed by run 4 of
-.ci/run, which repeated every transistor figure of run 3 and had not
-finished when this was written; runs of the same benches outside CI gave
-the same figures. Every row is met.
+estimated wire loads. Runs 3 and 4 and the runs of the same benches outside
+CI gave the same figures. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -151,105 +149,105 @@ the same figures. Every row is met.
      - -0.225
      -
      -
-     - extracted, run 3
+     - extracted, run 5
    * - span, span error (%)
      - -2 to 2
      - -0.225
      - -0.230
      - -0.188
-     - extracted, run 3
+     - extracted, run 5
    * - offset_fold, zero shift, worst of 3 seeds (mT)
      - at most 0.25
      - 0.098
      - 0.141
      - 0.081
-     - extracted, run 3
+     - extracted, run 5
    * - ripple, shift of the +100 mT reading (mT)
      - at most 0.3
      - 0.060
      - 0.016
      - 0.010
-     - extracted, run 3
+     - extracted, run 5
    * - ota1_phase_margin, in the channel (deg)
      - at least 60
      - 75.6
      - 77.3
      - 71.0
-     - extracted, run 3
+     - extracted, run 5
    * - ota1_phase_margin, first integrator alone (deg)
      - at least 60
      - 75.7
      - 77.4
      - 71.2
-     - extracted, run 3
+     - extracted, run 5
    * - ota1_noise, 100 Hz to 7.81 kHz (uV rms)
      - at most 6, tt
      - 4.75
      -
      -
-     - extracted, .noise, an estimate, run 3
+     - extracted, .noise, an estimate, run 5
    * - power (mW)
      - at most 6.5, tt
      - 3.89
      - 3.37
      - 4.66
-     - extracted, run 3
+     - extracted, run 5
    * - ota2_phase_margin (deg)
      - at least 60
      - 82.7
      - 86.0
      - 80.5
-     - extracted, run 3
+     - extracted, run 5
    * - model_agreement (mT)
      - at most 0.5
      - 0.011
      - 0.055
      - 0.049
-     - model against extracted, run 4
+     - model against extracted, run 5
    * - ota1_gain, own row (dB)
      - at least 60
      - 75.0
      - 76.2
      - 71.6
-     - model block run, extracted, run 4
+     - model block run, extracted, run 5
    * - decimator_bench, failures
      - 0
      - 0
      -
      -
-     - logic, Icarus, run 4
+     - logic, Icarus, run 5
    * - decimator_reset, unknown bits
      - 0
      - 0
      -
      -
-     - logic, Icarus, run 4
+     - logic, Icarus, run 5
    * - decimator setup, hold slack (ns)
      - at least 0
      - 456.663, 0.218
      -
      -
-     - routed, run 4
+     - routed, run 5
    * - decimator_route, violations
      - 0
      - 0
      -
      -
-     - routed, run 4
+     - routed, run 5
    * - offset_sigma, sigma of 6 seeds (mV), stretch
      - at most 1
      - 0.533
      -
      -
-     - extracted, run 3
+     - extracted, run 5
    * - resolution (mT rms), stretch
      - at most 0.1
      - 0.054
      - 0.045
      - 0.061
-     - model, run 4
+     - model, run 5
 
-The channel benches also give the figures below (run 3).
+The channel benches also give the figures below (run 5).
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +304,7 @@ Cs1 of both sets and Cf1 lie in one interleaved common-centroid array of MIM
 units, ringed by dummies, and OTA1's input pair is interdigitated and
 common-centroid with dummies. The block is DRC clean in the kit's KLayout
 deck and in Magic's full rules, and LVS clean in Magic and netgen
-(run 3 of .ci/run). It covers 104,055 um2, about 226 um by 460 um.
+(run 5 of .ci/run). It covers 104,055 um2, about 226 um by 460 um.
 
 .. image:: plots/integrator1_layout.png
 
@@ -507,8 +505,8 @@ clock, and times it at the slow and fast Liberty corners with a 5 % derate.
 DOUT's input delay is 2.4 to 20 ns after the DCLK fall, so the hold slack
 covers the boundary between the channel and the logic.
 
-The table gives the decimator's figures from run 4 of .ci/run; runs of the
-same benches by signoff sim gave the same figures.
+The table gives the decimator's figures from run 5 of .ci/run; run 4 and
+runs of the same benches by signoff sim gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -330,6 +330,9 @@ block run fell from 5,645 to 680 (56.7 dB, against the 60 dB row) at tt.
 The model followed the transistors, 99.265 against 99.261 mT at +100 mT,
 and its span error moved from -0.28 to -0.54 % (signoff sim of the model
 bench at tt on a patched copy). OTA2's gain, on its schematic, fell to 674.
+In CI run 5 the fault check read OTA1's gain as 56.7, 58.3 and 53.2 dB and
+the model's span error as -0.54, -0.51 and -0.62 % at tt, ss_cold and
+ff_hot (bench model_fit on the patched copy).
 
 **ota_bias needs gmin stepping.** No DC operating point of a deck with
 ota_bias converges by Newton steps alone, whatever the swept source; the
@@ -482,6 +485,44 @@ keeps every capacitor of the extraction. The same run then took 210
 CPU-seconds. signoff checks the joined netlist against the schematic and
 against Magic's capacitance.
 
+**Where the time of a reading goes.** A 60 us run of the span deck at tt,
+from the supply ramp, on one thread of an idle machine, took 156
+CPU-seconds: 15,096 accepted and 6,782 rejected time points and 103,112
+Newton iterations. Device evaluation took 73 % of it and the matrix
+factorisation 15 %. The circuit has 1,608 equations for 286 transistors,
+because the kit's transistor model carries a body resistor network (rbodymod
+= 1) and adds about five internal nodes to each device. The phase logic holds
+112 of the 286 transistors. A 36 us run of the same deck gave the same
+counts of points within 0.5 % and of iterations within 2 % with itl4 from 15
+to 100, abstol = 1e-10, vntol = 1e-5, maxord = 3, or Sparse in place of KLU,
+so Newton's limits and tolerances do not set the cost, and every rejected
+point is a truncation-error rejection. Eight copies of a 16 us run side by
+side took 44 to 50 CPU-seconds each against 34 alone. The table gives the
+accepted points in each half period from 26 to 36 us, 138 in all, by the
+time after the clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the edge (ns)
+     - What switches
+     - Points
+   * - 0 to 2
+     - clock input buffers and non-overlap gates
+     - 16
+   * - 2 to 14
+     - delay chain and early phase of the ending set
+     - 13
+   * - 14 to 18
+     - main phase and select lines, strobe, regeneration, store, reset
+     - 48
+   * - 18 to 25
+     - early and main phase of the next set, spin drive
+     - 35
+   * - 25 to 500
+     - settling of the transfer, quiet part
+     - 26
+
 **Loop benches held at 0.02 ns steps.** The time-point pulse of the loop
 benches had four breakpoints every 0.6 ns from 20.6 us, and each one cut
 Gear to first order and the step to a tenth of the gap: a median step of
@@ -529,10 +570,15 @@ agreement by up to 0.007 mT in three of six readings (section 2).
 
 **CI time.** The CPU time of a reading grows with the load: the +100 mT
 reading at tt cost 1,084 CPU-seconds in CI run 3 with all eight cores busy,
-and 859 in a model bench run beside two others. Each run of .ci/run holds
-42 readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3 and
-the model's fault 3), so it takes one to two hours here; the README gives
-the time of each CI run.
+and 859 in a model bench run beside two others. The first .ci/run with the
+model did not finish within two hours, because the planted cascode fault
+reran the model bench, transistor reading included, at every corner after
+the spec check. The row ota1_gain now reads the model's block runs alone
+(bench model_fit), so that fault costs no reading, and the drawn block's
+configuration runs beside the channel's. Each run of .ci/run still holds
+39 readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3), and
+each reading holds about 7.5e4 time points, so a run takes well over an hour
+here; the README gives the time of each CI run.
 
 4. Crossing runs
 ================

@@ -6,7 +6,8 @@ The channel plan was reviewed before design work by reviewers who had only
 the specification and the plan. Each finding below held for the plan. The
 table gives its failing case, its severity, the fix and the test or run that
 covers it here, with the present result. Results come from run 3 of .ci/run
-(README, section 5) unless a row names another run.
+unless a row names another run, and run 5 (README, section 5) repeated
+every figure of run 3.
 
 1. Findings on the plan
 =======================
@@ -198,12 +199,11 @@ which read its netlists and ran it again.
        phase drivers; the extracted first integrator with its fingers
        joined; loop benches that force their points with sines.
      - every channel bench prints the accepted points, Newton iterations and
-       CPU time of each reading; the README gives those of CI run 3 and its
+       CPU time of each reading; the README gives those of CI run 5 and its
        wall time
      - 273 accepted points a microsecond and 5.1e5 Newton iterations for the
-       +100 mT reading at tt, 1,084 CPU-seconds with every core busy; CI run
-       3 took 88.8 minutes on a shared machine, the landing run of the same
-       circuits 37.2 (pending rows reading_time and ci_time)
+       +100 mT reading at tt, 1,171 CPU-seconds with every core busy; CI run
+       5 took 93.6 minutes (pending rows reading_time and ci_time)
    * - 13
      - At ss, 125 C, 1.62 V, 33 of 100 DAC selects disagreed with the
        captured bit, because one integration step flipped the set-reset

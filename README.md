@@ -38,7 +38,7 @@ A reading in mT is d dV / (S I), from the decimated value d in -1 to +1 after 51
 
 ## 3 Results
 
-The table gives every row of the locked limits, and the project's own row on OTA1's gain, with the figure measured at each corner where the row asks for it. The transistor figures come from run 3 of .ci/run on a clean clone of commit 4df7f1f (section 5), with the first integrator extracted from its layout and the other blocks as schematics with estimated wire loads; the circuits and their benches have not changed since. The model and decimator figures were printed by run 4 of .ci/run on commit d9d77bf (section 5), which also repeated every transistor figure of run 3 to the last digit; runs of the same benches by `signoff sim` outside CI gave the same figures. The datasheet, doc/datasheet.rst, gives the same figures with the model's parameters, its sweeps and the decimator's timing.
+The table gives every row of the locked limits, and the project's own row on OTA1's gain, with the figure measured at each corner where the row asks for it. Every figure comes from run 5 of .ci/run on a clean clone of commit 5e2d725 (section 5), with the first integrator extracted from its layout and the other blocks as schematics with estimated wire loads. Runs 3 and 4 of .ci/run, and runs of the same benches by `signoff sim` outside CI, gave the same figures to the last digit printed. The datasheet, doc/datasheet.rst, gives the same figures with the model's parameters, its sweeps and the decimator's timing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -97,9 +97,9 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 | `make plots` | the datasheet plots in `doc/plots` from the sweeps, the OTA1 loop bench at tt and the drawn first integrator |
 | `bash .ci/run` | installs what the tests use, runs `make test` and prints the pending list |
 
-Run 3 of .ci/run, on a clean clone of commit 4df7f1f with an empty HOME and the shared documents beside it, took 5,328 s (88.8 minutes) and ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for the first integrator, with exit code 0. The machine's 8 cores were shared with other simulations for most of that run, so its time is an upper bound; the landing run of .ci/run on commit 5d2d04e, whose circuits and benches are the same, took 2,231 s (37.2 minutes). In run 3 one reading at +100 mT at tt cost 1,084 CPU-seconds (18.1 minutes) with every core busy, at 273 accepted time points a microsecond and 5.1e5 Newton iterations, and the reading at -100 mT 770 CPU-seconds. A reading of the previous decision path (the strobe held for the whole gap), on the schematic of the first integrator and alone on the machine, took 301 CPU-seconds (design notes, section 2); no reading of the present circuit has been timed on an idle machine. The 4-minute target is missed and stays in the pending list.
+Run 5 of .ci/run, on a clean clone of commit 5e2d725 with an empty HOME and the shared documents beside it, on an otherwise idle machine, took 5,618 s (93.6 minutes) and ended in SIGNOFF PASS for the channel and for the first integrator, with exit code 0. The channel's spec check took 5,343 s and its three planted faults 215 s, and the first integrator's configuration, with the layout fault, ran beside it. It holds 39 channel readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3). With every core busy the reading at +100 mT at tt cost 1,171 CPU-seconds and the one at -100 mT 836, at 273 accepted time points a microsecond and 5.1e5 Newton iterations each. A 60 us run of the same deck alone on the machine took 156 CPU-seconds (design notes, section 2), so a whole reading alone would cost about 700 in proportion. The 4-minute target for a reading and the 45-minute limit for CI are missed and stay in the pending list.
 
-Run 4 of .ci/run, on a clean clone of commit d9d77bf, the first with the model, the decimator's checks and flow and the two new planted faults, started on the same machine during the last 20 minutes of run 3; the commits since then change only documentation and the wording of the pending list. After 5,418 s of benches signoff passed all 15 items of the channel's specification, every figure equal to run 3 and to the runs outside CI; the planted faults and the first integrator's configuration were still running when this was written, so the run's verdict and time are not given here. Its 42 readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3 and the model's fault 3) take most of two hours on this machine, against the 45-minute limit (pending row ci_time).
+Run 4, on commit d9d77bf, passed all 15 items of the channel's specification after 5,418 s, but its landing run did not finish within two hours: the planted cascode fault was judged on the model bench, so it reran three transistor readings after the spec check. The row ota1_gain now reads the bench model_fit, the same block runs and model without the transistor reading.
 
 ## 6 Files
 
