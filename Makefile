@@ -36,8 +36,8 @@ unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration, whole; a failed one does not stop the others. The
-# drawn blocks run beside the channel, whose readings leave cores idle at the
-# end of its spec check, and their logs are printed after it.
+# drawn block's configuration runs beside the channel's rather than after its
+# readings, and its log is printed when both have ended.
 OTHERS := $(filter-out $(CONFIG),$(CONFIGS))
 
 signoff: extract
