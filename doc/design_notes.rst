@@ -499,7 +499,11 @@ so Newton's limits and tolerances do not set the cost, and every rejected
 point is a truncation-error rejection. Eight copies of a 16 us run side by
 side took 44 to 50 CPU-seconds each against 34 alone. The table gives the
 accepted points in each half period from 26 to 36 us, 138 in all, by the
-time after the clock edge.
+time after the clock edge. Fewer transistors alone do not help: with the ten
+MOS load capacitors of the delay chain replaced by linear capacitors of about
+the same value, a 36 us run had 1,558 equations against 1,608, but 63,292
+Newton iterations against 57,761, and took 114 CPU-seconds against 92 (each
+alone on the machine).
 
 .. list-table::
    :header-rows: 1
