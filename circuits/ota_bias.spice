@@ -40,11 +40,11 @@ xm_nc   VBNC  VBNC  VSS   VSS sky130_fd_pr__nfet_01v8     w=1.6   l=2     nf=1  
 * the tail and loads when the CMFB control sits at VBN, at every corner. The
 * 0.1 mA of this branch charges the 190 pF of sink gates on VBN within about
 * a microsecond at start-up, where a tenth took until 12 us.
-xm_pl   vb_pl VBP   VDD   VDD sky130_fd_pr__pfet_01v8     w=8.4   l=4     nf=1   as=2.436   ad=2.436   ps=17.38   pd=17.38 m=5
-xm_pcr  VBN   VBPC  vb_pl VDD sky130_fd_pr__pfet_01v8     w=8     l=1     nf=1   as=2.32    ad=2.32    ps=16.58   pd=16.58 m=5
-xm_tr   vb_tl VBP   VDD   VDD sky130_fd_pr__pfet_01v8     w=25.2  l=4     nf=1   as=7.308   ad=7.308   ps=50.98   pd=50.98 m=5
-xm_ir   vb_fd vb_fd vb_tl VDD sky130_fd_pr__pfet_01v8_lvt w=75    l=1.25  nf=1   as=21.75   ad=21.75   ps=150.58  pd=150.58 m=5
-xm_ncr  VBN   VBNC  vb_fd VSS sky130_fd_pr__nfet_01v8     w=9     l=2     nf=1   as=2.61    ad=2.61    ps=18.58   pd=18.58 m=5
-xm_sr   vb_fd VBN   VSS   VSS sky130_fd_pr__nfet_01v8     w=72    l=8     nf=1   as=20.88   ad=20.88   ps=144.58  pd=144.58 m=5
+xm_pl   vb_pl VBP   VDD   VDD sky130_fd_pr__pfet_01v8     w=42    l=4     nf=5   as=7.308   ad=7.308   ps=52.14   pd=52.14
+xm_pcr  VBN   VBPC  vb_pl VDD sky130_fd_pr__pfet_01v8     w=40    l=1     nf=5   as=6.96    ad=6.96    ps=49.74   pd=49.74
+xm_tr   vb_tl VBP   VDD   VDD sky130_fd_pr__pfet_01v8     w=126   l=4     nf=5   as=21.924  ad=21.924  ps=152.94  pd=152.94
+xm_ir   vb_fd vb_fd vb_tl VDD sky130_fd_pr__pfet_01v8_lvt w=375   l=1.25  nf=5   as=65.25   ad=65.25   ps=451.74  pd=451.74
+xm_ncr  VBN   VBNC  vb_fd VSS sky130_fd_pr__nfet_01v8     w=45    l=2     nf=5   as=7.83    ad=7.83    ps=55.74   pd=55.74
+xm_sr   vb_fd VBN   VSS   VSS sky130_fd_pr__nfet_01v8     w=360   l=8     nf=5   as=62.64   ad=62.64   ps=433.74  pd=433.74
 
 .ends ota_bias
