@@ -11,10 +11,14 @@
 Vclock    clk_s 0 PULSE(0 {vdd} 6u 1n 1n 499n 1u)
 Rclock    clk_s CLK 50
 
+* plain spinning, CHOP held low by the chip's logic
+Vchop     chop_s 0 0
+Rchop     chop_s CHOP 100
+
 * ----------------------------------------------------------------------------
 * Channel
 * ----------------------------------------------------------------------------
-Xdut      VDD 0 CLK IBP IBO VREFP VREFN VCMI VCMO H1 H2 H3 H4 DOUT DCLK hall_channel
+Xdut      VDD 0 CLK CHOP IBP IBO VREFP VREFN VCMI VCMO H1 H2 H3 H4 DOUT DCLK hall_channel
 * decimator inputs
 Cdout     DOUT 0 20f
 Cdclk     DCLK 0 20f

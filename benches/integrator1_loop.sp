@@ -49,7 +49,7 @@ Rdecisionb qb_s   QB    1k
 * First integrator with its bias and phases, loop broken at FBP/FBN
 * ----------------------------------------------------------------------------
 Xbias     VDD 0 IBO vbp vbpc vbnc vbn ota_bias
-Xlogic    VDD 0 CLK Q QB phia phib phiae phibe drva drvb strobe
+Xlogic    VDD 0 CLK 0 Q QB phia phib phiae phibe drva drvb drvc drvd strobe
 +         selap selan selbp selbn DOUT DCLK phase_logic
 Xdut      VDD 0 INAP INAN INBP INBN VREFP VREFN VCMI VCMO phia phib phiae phibe
 +         selap selan selbp selbn fwdp fwdn retp retn vbp vbpc vbnc vbn integrator1

@@ -47,7 +47,7 @@ Cy2n      y2n     0      9p
 * Blocks and loads
 * ----------------------------------------------------------------------------
 Xcomp     VDD 0 y2p y2n strobe q qb comparator
-Xlogic    VDD 0 CLK q qb phia phib phiae phibe drva drvb strobe
+Xlogic    VDD 0 CLK 0 q qb phia phib phiae phibe drva drvb drvc drvd strobe
 +         selap selan selbp selbn dout dclk phase_logic
 
 * wire of the channel top level and the switch gates of both integrators
@@ -58,6 +58,8 @@ Cdout     dout    0      20f
 Cdclk     dclk    0      20f
 Cdrva     drva    0      0.12p
 Cdrvb     drvb    0      0.12p
+Cdrvc     drvc    0      0.12p
+Cdrvd     drvd    0      0.12p
 Cphia     phia    0      0.42p
 Cphib     phib    0      0.42p
 Cphiae    phiae   0      0.42p

@@ -34,11 +34,11 @@ Rdecisionb qb_s   QB    1k
 * Plate drive, first integrator and phase logic, wired as in the channel
 * ----------------------------------------------------------------------------
 Xplatebias VDD 0 IBP pmir vbc plate_bias
-Xspin      VDD 0 pmir vbc drva drvb H1 H2 H3 H4 spin_switch
+Xspin      VDD 0 pmir vbc drva drvb drvc drvd H1 H2 H3 H4 spin_switch
 Xbias      VDD 0 IBO vbp vbpc vbnc vbn ota_bias
 Xdut       VDD 0 H2 H4 H3 H1 VREFP VREFN VCMI VCMO phia phib phiae phibe
 +          selap selan selbp selbn retp retn retp retn vbp vbpc vbnc vbn integrator1
-Xlogic     VDD 0 CLK Q QB phia phib phiae phibe drva drvb strobe
+Xlogic     VDD 0 CLK 0 Q QB phia phib phiae phibe drva drvb drvc drvd strobe
 +          selap selan selbp selbn DOUT DCLK phase_logic
 Cdout      DOUT 0 20f
 Cdclk      DCLK 0 20f
@@ -54,6 +54,8 @@ Cwselbp    selbp  0 50f
 Cwselbn    selbn  0 50f
 Cwdrva     drva   0 20f
 Cwdrvb     drvb   0 20f
+Cwdrvc     drvc   0 20f
+Cwdrvd     drvd   0 20f
 Cwh1       H1     0 40f
 Cwh2       H2     0 40f
 Cwh3       H3     0 40f

@@ -75,7 +75,7 @@ Xint1     VDD 0 H2 H4 H3 H1 VREFP VREFN VCMI VCMO phia phib phiae phibe
 Xint2     VDD 0 y1p y1n REF2 REF2 VCMI VCMO phia phib phiae phibe
 +         selap selan selbp selbn y2p y2n y2p y2n vbp vbpc vbnc vbn integrator2
 Xcomp     VDD 0 y2p y2n strobe qc qbc comparator
-Xlogic    VDD 0 CLK q qb phia phib phiae phibe drva drvb strobe
+Xlogic    VDD 0 CLK 0 q qb phia phib phiae phibe drva drvb drvc drvd strobe
 +         selap selan selbp selbn dout dclk phase_logic
 
 * ----------------------------------------------------------------------------
@@ -89,6 +89,8 @@ Cdclk     dclk    0      20f
 * spin switch gates and wire
 Cdrva     drva    0      0.12p
 Cdrvb     drvb    0      0.12p
+Cdrvc     drvc    0      0.12p
+Cdrvd     drvd    0      0.12p
 Cwphia    phia    0      60f
 Cwphib    phib    0      60f
 Cwphiae   phiae   0      60f

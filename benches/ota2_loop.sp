@@ -21,7 +21,7 @@ Rclock    clk_s CLK 50
 * ----------------------------------------------------------------------------
 * Channel with the second loop broken
 * ----------------------------------------------------------------------------
-Xdut      VDD 0 CLK IBP IBO VREFP VREFN VCMI VCMO H1 H2 H3 H4 DOUT DCLK
+Xdut      VDD 0 CLK 0 IBP IBO VREFP VREFN VCMI VCMO H1 H2 H3 H4 DOUT DCLK
 +         Y1P Y1N Y1P Y1N fwdp fwdn retp retn hall_core
 Cdout     DOUT 0 20f
 Cdclk     DCLK 0 20f

@@ -38,7 +38,7 @@ Cinn     inn  0  0.5p
 * ----------------------------------------------------------------------------
 * Devices and loads
 * ----------------------------------------------------------------------------
-Xlogic  vdd vss clk q qb phia phib phiae phibe drva drvb strobe selap selan selbp selbn dout dclk  phase_logic
+Xlogic  vdd vss clk vss q qb phia phib phiae phibe drva drvb drvc drvd strobe selap selan selbp selbn dout dclk  phase_logic
 Xcomp   vdd_cmp vss inp inn strobe q qb  comparator
 
 Cq      q      0  20f
@@ -53,6 +53,8 @@ Cselbp  selbp  0  0.42p
 Cselbn  selbn  0  0.42p
 Cdrva   drva   0  0.12p
 Cdrvb   drvb   0  0.12p
+Cdrvc   drvc   0  0.12p
+Cdrvd   drvd   0  0.12p
 Cstrobe strobe 0  70f
 Cdout   dout   0  70f
 Cdclk   dclk   0  70f

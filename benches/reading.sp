@@ -8,11 +8,13 @@ reading: one channel reading at +100 mT
 .include channel_settings.spice
 
 .param field = 100
+.csparam plate_field = {field}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save $probes
+echo plate_field_mt = $&plate_field
 
 tran 50n 276u 0 $step_max uic
 rusage accept traniter trantime

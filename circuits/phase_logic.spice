@@ -50,16 +50,33 @@ Xslow     a     slow  vdd vss  phase_logic_slow  wn=0.42 wp=1 l={l} cap={cap}   
 Xrestore  slow  y     vdd vss  phase_logic_inv   wn=0.5  wp=1.2   $ restores the slow edge
 .ends phase_logic_delay
 
-* AND gate driving about 0.45 pF of switch gates and wire in two stages
-.subckt phase_logic_driver a b y vdd vss wn=3 wp=7.5
-Xnand   a   b   mid  vdd vss  phase_logic_nand2  wn=1.6  wp=1.6
-Xinv    mid y        vdd vss  phase_logic_inv    wn={wn} wp={wp}   $ 0.45 pF in about 1 ns at ss_cold
+* AND gate driving about 0.45 pF of switch gates and wire in two stages; yb
+* is its inverse, one stage ahead
+.subckt phase_logic_driver a b y yb vdd vss wn=3 wp=7.5
+Xnand   a   b   yb   vdd vss  phase_logic_nand2  wn=1.6  wp=1.6
+Xinv    yb  y        vdd vss  phase_logic_inv    wn={wn} wp={wp}   $ 0.45 pF in about 1 ns at ss_cold
 .ends phase_logic_driver
+
+* Select of one drive slot, taken from CHOP while pass is high and held as
+* charge on the gates it drives while the slot drives the plate. A node held
+* by charge keeps its level through any integration step, where a static
+* latch can be upset. drive_0 is the slot's orientation for CHOP low,
+* drive_1 for CHOP high, each on while off is low.
+.subckt phase_logic_slot chop pass pass_b off drive_0 drive_1 vdd vss
+Xpass_n  held  pass    chop vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xpass_p  held  pass_b  chop vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xselect  held  select         vdd vss  phase_logic_inv  wn=0.5 wp=1.2
+* held also drives drive_0 directly. Its rise at each release of the slot
+* lifts a low held by about 0.1 V, well inside the logic low.
+Xdrive0  off   held    drive_0 vdd vss  phase_logic_nor2  wn=1 wp=5   $ 0.12 pF in about 1 ns at ss_cold, as one inverter did
+Xdrive1  off   select  drive_1 vdd vss  phase_logic_nor2  wn=1 wp=5
+.ends phase_logic_slot
 
 * ============================================================================
 * Phase logic
 * ============================================================================
-.subckt phase_logic VDD VSS CLK Q QB PHIA PHIB PHIAE PHIBE DRVA DRVB STROBE SELAP SELAN SELBP SELBN DOUT DCLK
+.subckt phase_logic VDD VSS CLK CHOP Q QB PHIA PHIB PHIAE PHIBE DRVA DRVB DRVC DRVD STROBE
++ SELAP SELAN SELBP SELBN DOUT DCLK
 
 * ----------------------------------------------------------------------------
 * Clock input
@@ -85,12 +102,10 @@ Xlead_a    a_early  a_main    VDD VSS  phase_logic_delay  l=1 cap=3    $ early p
 * 0.1 ns of each other. The early phase rises with a_main and falls with
 * a_early. Its lighter load would let it rise first, so its output stage is
 * the smaller one.
-Xphia      a_main  VDD         PHIA   VDD VSS  phase_logic_driver
-Xphiae     a_main  a_early     PHIAE  VDD VSS  phase_logic_driver  wn=2 wp=5
-Xselbp     a_main  Q           SELBP  VDD VSS  phase_logic_driver
-Xselbn     a_main  QB          SELBN  VDD VSS  phase_logic_driver
-
-Xdrvb      PHIA  DRVB  VDD VSS  phase_logic_inv  wn=1 wp=2.5   $ 0.12 pF in about 1 ns at ss_cold
+Xphia      a_main  VDD         PHIA   phia_b   VDD VSS  phase_logic_driver
+Xphiae     a_main  a_early     PHIAE  phiae_b  VDD VSS  phase_logic_driver  wn=2 wp=5
+Xselbp     a_main  Q           SELBP  selbp_b  VDD VSS  phase_logic_driver
+Xselbn     a_main  QB          SELBN  selbn_b  VDD VSS  phase_logic_driver
 
 * ----------------------------------------------------------------------------
 * Phase B
@@ -98,12 +113,21 @@ Xdrvb      PHIA  DRVB  VDD VSS  phase_logic_inv  wn=1 wp=2.5   $ 0.12 pF in abou
 Xgap_b     b_set    b_early   VDD VSS  phase_logic_delay  l=2 cap=10
 Xlead_b    b_early  b_main    VDD VSS  phase_logic_delay  l=1 cap=3
 
-Xphib      b_main  VDD         PHIB   VDD VSS  phase_logic_driver
-Xphibe     b_main  b_early     PHIBE  VDD VSS  phase_logic_driver  wn=2 wp=5
-Xselap     b_main  Q           SELAP  VDD VSS  phase_logic_driver
-Xselan     b_main  QB          SELAN  VDD VSS  phase_logic_driver
+Xphib      b_main  VDD         PHIB   phib_b   VDD VSS  phase_logic_driver
+Xphibe     b_main  b_early     PHIBE  phibe_b  VDD VSS  phase_logic_driver  wn=2 wp=5
+Xselap     b_main  Q           SELAP  selap_b  VDD VSS  phase_logic_driver
+Xselan     b_main  QB          SELAN  selan_b  VDD VSS  phase_logic_driver
 
-Xdrva      PHIB  DRVA  VDD VSS  phase_logic_inv  wn=1 wp=2.5
+* ----------------------------------------------------------------------------
+* Spin drive
+* ----------------------------------------------------------------------------
+* Slot A (orientation A or C) is on while PHIB is low and slot B (B or D)
+* while PHIA is low, so both are on through each gap and the plate current
+* never opens. Each slot takes CHOP only while it is off, so a change of
+* CHOP is an ordinary handover. CHOP must change early in a phase, as it
+* does when it is launched from the rise of DCLK.
+Xslot_a    CHOP  PHIB phib_b PHIB DRVA DRVC VDD VSS  phase_logic_slot
+Xslot_b    CHOP  PHIA phia_b PHIA DRVB DRVD VDD VSS  phase_logic_slot
 
 * ----------------------------------------------------------------------------
 * Strobe, decimator clock and bitstream

@@ -24,7 +24,7 @@ BENCHES = ROOT / "benches"
 # longest first, two at a time; model_front runs twice, with the decision
 # pattern starting high and starting low
 FRONT = {"model_front_high": 1, "model_front_low": 0}
-DECKS = tuple(FRONT) + ("model_comparator", "model_integrators", "model_ota_dc", "model_ota1_noise")
+DECKS = tuple(FRONT) + ("model_comparator", "model_integrators", "model_drive", "model_ota_dc", "model_ota1_noise")
 BENCH_FILES = ("bench_supplies.spice", "hall_plate.spice")
 JOBS = 2
 START_UP = ("set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
@@ -389,6 +389,39 @@ def front_levels(record):
 
 
 # ----------------------------------------------------------------------------
+# Orientation currents
+# ----------------------------------------------------------------------------
+# orientation: the terminal its current enters, its phase, CHOP level
+ORIENTATIONS = {"a": ("i(v.xplate.vsense1)", 0.0, 0), "b": ("i(v.xplate.vsense2)", PHASE, 0),
+                "c": ("i(v.xplate.vsense3)", 0.0, 1), "d": ("i(v.xplate.vsense4)", PHASE, 1)}
+DRIVE_START = 8e-6
+# both slots hold a new select three phases after CHOP changes
+DRIVE_CHANGE_SETTLING = 1.5e-6
+
+
+def orientation_currents(record):
+    """Plate current of each orientation in the settled part of its phases, in A."""
+    for name in ("v(chop)", *(terminal for terminal, _, _ in ORIENTATIONS.values())):
+        if name not in record:
+            raise ReadingError(f"the drive record has no column {name}")
+    time = record["time"]
+    rises = crossings(time, record["v(chop)"], vdd_of(record) / 2, falling=False)
+    if len(rises) != 1:
+        raise ReadingError(f"CHOP rises {len(rises)} times in the drive record, once expected")
+    windows = {0: (DRIVE_START, rises[0]), 1: (rises[0] + DRIVE_CHANGE_SETTLING, time[-1])}
+    currents = {}
+    for orientation, (terminal, phase, level) in ORIENTATIONS.items():
+        start, stop = windows[level]
+        starts = CLOCK_START + phase + 2 * PHASE * np.arange(np.ceil((start - CLOCK_START - phase) / (2 * PHASE)),
+                                                             np.floor((stop - CLOCK_START - phase) / (2 * PHASE)))
+        if len(starts) < 3:
+            raise ReadingError(f"too few phases of orientation {orientation.upper()} in the drive record")
+        instants = (starts[:, None] + np.linspace(*LATE_PHASE, 10)[None, :]).ravel()
+        currents[orientation] = float(np.interp(instants, time, record[terminal]).mean())
+    return currents
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 def check_log(text, deck):
@@ -489,6 +522,13 @@ def parameters(folder, logs):
     values["dv_mv"] = levels["dv_end"] * 1e3
     values["dv_mean_mv"] = levels["dv_mean"] * 1e3
 
+    currents = orientation_currents(read_wrdata(folder / "drive.txt"))
+    for orientation, current in currents.items():
+        values[f"iplate_{orientation}_ma"] = current * 1e3
+    mean = sum(currents.values()) / len(currents)
+    extra["orientation_ab_pct"] = (currents["a"] - currents["b"]) / mean * 100
+    extra["orientation_cd_pct"] = (currents["c"] - currents["d"]) / mean * 100
+
     dc_log = logs["model_ota_dc"]
     check_common_modes(measures(dc_log, ["ota1_cm_v", "ota2_cm_v"]))
     curves = read_wrdata(folder / "ota_dc.txt")
@@ -557,7 +597,8 @@ def parameters(folder, logs):
 ORDER = ("ota1_gain", "ota2_gain", "ota1_tau_ns", "ota2_tau_ns", "ota1_slew_v_us", "ota2_slew_v_us",
          "ota1_swing_v", "ota2_swing_v", "comparator_offset_mv", "comparator_hysteresis_mv",
          "ota1_noise_white_nv", "ota1_noise_corner_hz", "ota1_noise_uvrms",
-         "front_offset_uv", "plate_ma", "plate_mean_ma", "dv_mv", "dv_mean_mv")
+         "front_offset_uv", "plate_ma", "plate_mean_ma", "dv_mv", "dv_mean_mv",
+         "iplate_a_ma", "iplate_b_ma", "iplate_c_ma", "iplate_d_ma")
 
 
 def measure(folder, header, netlist):

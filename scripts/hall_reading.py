@@ -322,6 +322,14 @@ def field_mt(d, dv, iplate):
     return d * dv / (SENSITIVITY * iplate) * 1e3
 
 
+def density_check(bits):
+    density = sum(bits) / len(bits)
+    if not DENSITY_MIN <= density <= DENSITY_MAX:
+        raise ReadingError(
+            f"ones density {density:.4f} outside {DENSITY_MIN} to "
+            f"{DENSITY_MAX}, the loop is stuck")
+
+
 def column(data, name):
     for key, values in data.items():
         if key.lower() == name:
@@ -342,11 +350,7 @@ def reading(path, vdd, dv, iplate, ocm_errors, field=None, t_start=20e-6):
     check_comparator(time, column(data, "v(dclk)"), y2, bits, vdd,
                      t_start=t_start)
 
-    density = sum(bits) / len(bits)
-    if not DENSITY_MIN <= density <= DENSITY_MAX:
-        raise ReadingError(
-            f"ones density {density:.4f} outside {DENSITY_MIN} to "
-            f"{DENSITY_MAX}, the loop is stuck")
+    density_check(bits)
 
     value = field_mt(decimated_value(bits), dv, iplate)
     if not abs(value) < FIELD_LIMIT_MT:

@@ -352,3 +352,39 @@ def test_front_drift_missing_column():
     del record["v(retn)"]
     with pytest.raises(ReadingError):
         block_runs.front_drift(record)
+
+
+# ----------------------------------------------------------------------------
+# Orientation currents
+# ----------------------------------------------------------------------------
+def drive_record(currents, change=12.02e-6):
+    """Terminal currents of the four orientations, each in its own phases and CHOP state."""
+    time = np.arange(0.0, 18e-6 + 1e-9, 20e-9)
+    phase_b = ((time - 6e-6) % 1e-6) >= 0.5e-6
+    high = time > change + 1.2e-6
+    record = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(chop)": np.where(time > change, VDD, 0.0)}
+    for orientation, (terminal, _, level) in block_runs.ORIENTATIONS.items():
+        active = (phase_b if orientation in "bd" else ~phase_b) & (high if level else ~high)
+        record[terminal] = np.where(active, currents[orientation], 0.0)
+    return record
+
+
+@pytest.mark.parametrize("currents", [{"a": 1.01e-3, "b": 0.99e-3, "c": 1.02e-3, "d": 0.98e-3},
+                                      {"a": 0.98e-3, "b": 1.02e-3, "c": 0.99e-3, "d": 1.01e-3}])
+def test_orientation_currents_known_answer(currents):
+    found = block_runs.orientation_currents(drive_record(currents))
+    assert found == pytest.approx(currents, rel=1e-9)
+
+
+def test_orientation_currents_need_every_terminal():
+    record = drive_record({"a": 1e-3, "b": 1e-3, "c": 1e-3, "d": 1e-3})
+    del record["i(v.xplate.vsense3)"]
+    with pytest.raises(ReadingError):
+        block_runs.orientation_currents(record)
+
+
+def test_orientation_currents_need_one_change_of_chop():
+    record = drive_record({"a": 1e-3, "b": 1e-3, "c": 1e-3, "d": 1e-3})
+    record["v(chop)"] = np.zeros_like(record["time"])
+    with pytest.raises(ReadingError):
+        block_runs.orientation_currents(record)

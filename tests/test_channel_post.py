@@ -152,3 +152,131 @@ def test_offset_referred_to_the_plate(tmp_path, capsys):
     found = figures(capsys)
     assert found["reading_zero_mt"] == pytest.approx(4.0, abs=0.05)
     assert found["offset_mv"] == pytest.approx(0.44, abs=0.005)
+
+
+# ----------------------------------------------------------------------------
+# Orientation currents and the chopped mode
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("first, second, expected", [(1.01e-3, 0.99e-3, -0.454545), (0.99e-3, 1.01e-3, 0.454545)])
+def test_predicted_fold_known_answer(first, second, expected):
+    assert channel_post.predicted_fold_mt(5e-3, first, second) == pytest.approx(expected, rel=1e-4)
+
+
+def test_predicted_fold_needs_a_current():
+    with pytest.raises(channel_post.ReadingError):
+        channel_post.predicted_fold_mt(5e-3, 0.0, 0.0)
+
+
+DRIVE_NAMES = ["v(vdd)", "v(chop)", "v(h1)", "v(h2)", "v(h3)", "v(h4)",
+               "v(xdut.xcore.xint1.botap)", "v(xdut.xcore.xint1.botan)",
+               "v(xdut.xcore.xint1.botbp)", "v(xdut.xcore.xint1.botbn)",
+               "i(v.xplate.vsense1)", "i(v.xplate.vsense2)", "i(v.xplate.vsense3)", "i(v.xplate.vsense4)",
+               "v(xdut.xcore.pmir)"]
+
+
+def write_drive(folder, stuck=False, misses=(), offset=5e-3, current=1.04e-3, change=18.02e-6):
+    """A chop_drive record: orientations A and B, then C and D from the third
+    phase after CHOP rises. stuck keeps slot B at orientation B. misses lists
+    (set, CHOP level, volts) by which that set's positive bottom plate misses
+    its sense terminal."""
+    time = np.arange(0.0, 30e-6 + 1e-9, 10e-9)
+    phase_b = ((time - 6e-6) % 1e-6) >= 0.5e-6
+    high = time > change + 1.2e-6
+    sample = offset * current / 1e-3
+    columns = {name: np.zeros_like(time) for name in DRIVE_NAMES}
+    columns["v(vdd)"][:] = 1.8
+    columns["v(chop)"][:] = np.where(time > change, 1.8, 0.0)
+    columns["v(xdut.xcore.pmir)"][:] = 1.48
+    for side, terminals, order in (("a", (1, 3), -1), ("b", (2, 4), 1)):
+        active = ~phase_b if side == "a" else phase_b
+        reversed_ = high & (not (stuck and side == "b"))
+        source, sink = terminals
+        columns[f"i(v.xplate.vsense{source})"] += np.where(active, np.where(reversed_, -current, current), 0.0)
+        columns[f"i(v.xplate.vsense{sink})"] += np.where(active, np.where(reversed_, current, -current), 0.0)
+    # set A reads H2 - H4 in phiA, set B H3 - H1 in phiB
+    sample_a = np.where(high, -1, 1) * -sample
+    sample_b = np.where(high & (not stuck), -1, 1) * sample
+    columns["v(h2)"] = 0.41 + sample_a / 2
+    columns["v(h4)"] = 0.41 - sample_a / 2
+    columns["v(h3)"] = 0.41 + sample_b / 2
+    columns["v(h1)"] = 0.41 - sample_b / 2
+    for side, plates in (("a", ("botap", "botan")), ("b", ("botbp", "botbn"))):
+        senses = ("v(h2)", "v(h4)") if side == "a" else ("v(h3)", "v(h1)")
+        for plate, sense in zip(plates, senses):
+            columns[f"v(xdut.xcore.xint1.{plate})"] = columns[sense].copy()
+    for side, level, volts in misses:
+        plate = "botap" if side == "a" else "botbp"
+        chosen = high if level else ~high
+        columns[f"v(xdut.xcore.xint1.{plate})"] += np.where(chosen, volts, 0.0)
+    lines = ["time " + " ".join(DRIVE_NAMES)]
+    lines += [" ".join(f"{value:.12e}" for value in [moment] + [columns[name][index] for name in DRIVE_NAMES])
+              for index, moment in enumerate(time)]
+    (folder / "drive.txt").write_text("\n".join(lines) + "\n")
+    write_log(folder, [(6994, 34.2)])
+
+
+def test_chop_drive_known_answer(tmp_path, capsys):
+    write_drive(tmp_path)
+    assert channel_post.main(["chop_drive", "--folder", str(tmp_path)]) == 0
+    found = figures(capsys)
+    for orientation, sign in (("a", -1), ("b", 1), ("c", 1), ("d", -1)):
+        assert found[f"iplate_{orientation}_ma"] == pytest.approx(1.04, rel=1e-6)
+        assert found[f"sampled_{orientation}_mv"] == pytest.approx(sign * 5.2, rel=1e-6)
+    assert found["sampled_offset_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["follow_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["chop_rise_us"] == pytest.approx(18.02, abs=0.01)
+
+
+def test_chop_drive_finds_a_stuck_slot(tmp_path, capsys):
+    write_drive(tmp_path, stuck=True)
+    assert channel_post.main(["chop_drive", "--folder", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["iplate_d_ma"] == pytest.approx(-1.04, rel=1e-6)
+    assert found["sampled_offset_error_mv"] == pytest.approx(10.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("misses", [(("a", 0, -1.2e-3), ("b", 1, 1.5e-3)), (("a", 0, 1.5e-3), ("b", 1, -1.2e-3))])
+def test_chop_drive_worst_follow(tmp_path, capsys, misses):
+    write_drive(tmp_path, misses=misses)
+    assert channel_post.main(["chop_drive", "--folder", str(tmp_path)]) == 0
+    assert figures(capsys)["follow_mv"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_chop_drive_without_chop_fails(tmp_path, capsys):
+    write_drive(tmp_path)
+    path = tmp_path / "drive.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    dropped = rows[0].index("v(chop)")
+    path.write_text("\n".join(" ".join(row[:dropped] + row[dropped + 1:]) for row in rows) + "\n")
+    assert channel_post.main(["chop_drive", "--folder", str(tmp_path)]) == 1
+    assert "sampled_offset_error_mv" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("line", ["output 511 1234 x", "chopped 895 12 x4 1", "chop 511 1", "output 511 12x 1"])
+def test_logic_log_garbled_fails(tmp_path, line):
+    path = tmp_path / "chop_logic.txt"
+    path.write_text("output 127 -5 1\n" + line + "\n")
+    with pytest.raises(channel_post.ReadingError):
+        channel_post.read_logic_log(path)
+
+
+def test_logic_log_known_answer(tmp_path):
+    path = tmp_path / "chop_logic.txt"
+    path.write_text("chop -1 0 0.000\noutput 511 -2048 1\nchop 511 1 276004.250\nchopped 895 -4096 1024 1\n")
+    outputs, results, edges = channel_post.read_logic_log(path)
+    assert outputs == {511: -2048}
+    assert results == {895: (-4096, 1024)}
+    assert edges == [(-1, 0, 0.0), (511, 1, pytest.approx(276.00425e-6))]
+
+
+@pytest.mark.parametrize("text", ["", "plate_field_mt = 100\nplate_field_mt = 0\n", "plate_field_mt = lots\n"])
+def test_logged_parameter_must_be_one_number(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(channel_post.ReadingError):
+        channel_post.logged_scalar(tmp_path, "plate_field_mt")
+
+
+def test_logged_parameter_known_answer(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: reading\nplate_field_mt = -100\nplate_offset_v = 0.005\n")
+    assert channel_post.logged_scalar(tmp_path, "plate_field_mt") == -100.0
+    assert channel_post.logged_scalar(tmp_path, "plate_offset_v") == 0.005
