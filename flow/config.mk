@@ -1,5 +1,5 @@
 # ============================================================================
-# config.mk  OpenROAD flow settings of the sinc3 decimator
+# config.mk  OpenROAD flow settings of the channel logic
 # ============================================================================
 
 PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
@@ -8,14 +8,16 @@ LIBERTY_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # ----------------------------------------------------------------------------
 # Design
 # ----------------------------------------------------------------------------
-export DESIGN_NAME     = sinc3_decimator
+export DESIGN_NAME     = hall_logic
 export DESIGN_NICKNAME = decimator
 export PLATFORM        = sky130hd
-export VERILOG_FILES   = $(PROJECT_ROOT)/rtl/sinc3_decimator.sv
+export VERILOG_FILES   = $(PROJECT_ROOT)/rtl/sinc3_decimator.sv \
+                         $(PROJECT_ROOT)/rtl/chop_sequencer.sv \
+                         $(PROJECT_ROOT)/rtl/hall_logic.sv
 export SDC_FILE        = $(PROJECT_ROOT)/flow/decimator.sdc
 
-# Yosys's own reader keeps the signed data port, which OpenSTA's netlist
-# reader rejects. The slang front end writes it as a plain bus.
+# Yosys's own reader keeps the signed ports, which OpenSTA's netlist reader
+# rejects. The slang front end writes them as plain buses.
 export SYNTH_HDL_FRONTEND = slang
 
 # ----------------------------------------------------------------------------

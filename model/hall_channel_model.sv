@@ -5,6 +5,7 @@
 `timescale 1ns / 1ps
 
 module hall_channel_model (
+    input  logic chop,
     output logic dclk,
     output logic dout
 );
@@ -15,9 +16,13 @@ module hall_channel_model (
     real field_mt               = 100.0;
     real field2_mt              = 0.0;     // field from bit step_bit on
     integer step_bit            = -1;      // -1: no field step
-    real offset_mv              = 0.0;     // plate bridge offset, -offset in orientation A
+    real offset_mv              = 0.0;     // plate bridge offset at plate_ma, -offset in orientation A
     real sensitivity            = 110.0;   // V/(A T)
     real plate_ma               = 1.0;
+    real iplate_a_ma            = 0.0;     // orientation currents, 0: plate_ma
+    real iplate_b_ma            = 0.0;
+    real iplate_c_ma            = 0.0;
+    real iplate_d_ma            = 0.0;
     real dv_mv                  = 22.0;    // VREFP - VREFN
     real temp_c                 = 27.0;
 
@@ -50,6 +55,7 @@ module hall_channel_model (
     real ota1_noise_corner_hz   = 0.0;
     real ktc_scale              = 1.0;     // 0 turns every kT/C sample off
     integer noise               = 1;       // 0 turns every noise source off
+    integer chop_held           = 0;       // 1 holds CHOP high for the run
 
     integer seed                = 1;
     integer count               = 512;
@@ -59,6 +65,7 @@ module hall_channel_model (
     localparam real PHASE_NS   = 500.0;
     localparam real GAP_NS     = 6.5;
     localparam real DOUT_NS    = 3.0;
+    localparam real CHOP_NS    = 20.0;
     localparam real START_NS   = 6000.0;
     localparam real RECORD_NS  = 20000.0;
     localparam real BOLTZMANN  = 1.380649e-23;
@@ -182,6 +189,10 @@ module hall_channel_model (
         if      (name == "field_mt"                ) field_mt = value;
         else if (name == "offset_mv"               ) offset_mv = value;
         else if (name == "plate_ma"                ) plate_ma = value;
+        else if (name == "iplate_a_ma"             ) iplate_a_ma = value;
+        else if (name == "iplate_b_ma"             ) iplate_b_ma = value;
+        else if (name == "iplate_c_ma"             ) iplate_c_ma = value;
+        else if (name == "iplate_d_ma"             ) iplate_d_ma = value;
         else if (name == "dv_mv"                   ) dv_mv = value;
         else if (name == "temp_c"                  ) temp_c = value;
         else if (name == "cs1_pf"                  ) cs1_pf = value;
@@ -221,9 +232,23 @@ module hall_channel_model (
     // Loop, one phase a step
     // ------------------------------------------------------------------------
     real y1, y2, y1_peak, y2_peak;
-    real hall_v, offset_v, dv_v, ktc_v, ota1_white_v, sampled, set_gain, sampled_next;
+    real field_now_mt, offset_v, dv_v, ktc_v, ota1_white_v, sampled, set_gain, sampled_next;
     real front_offset_v, ota1_high, ota1_low, ota2_high, ota2_low, ota1_input_nv;
-    integer decision, decision_next, ones, written, phase, file;
+    real orientation_ma [4];
+    integer decision, decision_next, ones, written, phase, file, sampling;
+    logic slot_a_chop, slot_b_chop, chop_level;
+
+    // Orientations C and D reverse the current of A and B, so the Hall
+    // voltage and the plate offset both change sign. offset_mv holds at
+    // plate_ma and scales with each orientation's own current.
+    function automatic real plate_sample(input int orientation);
+        real current_ma, hall_v, plate_offset_v, polarity;
+        current_ma     = orientation_ma[orientation];
+        hall_v         = sensitivity * field_now_mt * 1e-3 * current_ma * 1e-3;
+        plate_offset_v = offset_v * (current_ma / plate_ma);
+        polarity       = (orientation >= 2) ? -1.0 : 1.0;
+        return polarity * (hall_v + ((orientation % 2 == 0) ? -plate_offset_v : plate_offset_v));
+    endfunction
 
     initial begin
         dclk = 1'b0;
@@ -241,12 +266,22 @@ module hall_channel_model (
         void'($value$plusargs("noise=%d", noise));
         void'($value$plusargs("count=%d", count));
         void'($value$plusargs("bits=%s", bits_path));
+        void'($value$plusargs("chop=%d", chop_held));
 
         state = 64'h9E3779B97F4A7C15 ^ (longint'(seed) * 64'hBF58476D1CE4E5B9);
         for (int i = 0; i < 8; i++)
             void'(uniform());
 
-        hall_v   = sensitivity * field_mt * 1e-3 * plate_ma * 1e-3;
+        if (plate_ma <= 0.0) begin
+            $display("error: plate_ma must be positive");
+            $fatal(1);
+        end
+        orientation_ma[0] = (iplate_a_ma != 0.0) ? iplate_a_ma : plate_ma;
+        orientation_ma[1] = (iplate_b_ma != 0.0) ? iplate_b_ma : plate_ma;
+        orientation_ma[2] = (iplate_c_ma != 0.0) ? iplate_c_ma : plate_ma;
+        orientation_ma[3] = (iplate_d_ma != 0.0) ? iplate_d_ma : plate_ma;
+
+        field_now_mt = field_mt;
         offset_v = offset_mv * 1e-3;
         dv_v     = dv_mv * 1e-3;
         front_offset_v = front_offset_uv * 1e-6;
@@ -290,23 +325,38 @@ module hall_channel_model (
         ones     = 0;
         written  = 0;
         phase    = 0;
+        slot_a_chop = (chop_held != 0);
+        slot_b_chop = (chop_held != 0);
 
         #(START_NS + GAP_NS);
         while (written < count) begin
             // phase k: DCLK high after the gap
             dclk = 1'b1;
-            #(PHASE_NS - GAP_NS);
+
+            // The slot that is off takes CHOP, slot B in the even phases and
+            // slot A in the odd ones. Only a driven 1 counts as high, so a
+            // model run on its own keeps CHOP low.
+            #(CHOP_NS);
+            chop_level = (chop_held != 0) || (chop === 1'b1);
+            if (phase % 2 == 0)
+                slot_b_chop = chop_level;
+            else
+                slot_a_chop = chop_level;
+            #(PHASE_NS - GAP_NS - CHOP_NS);
 
             // field step, sampled first in the phase that ends with bit
             // step_bit
             if (step_bit >= 0 && written >= step_bit && $realtime >= RECORD_NS)
-                hall_v = sensitivity * field2_mt * 1e-3 * plate_ma * 1e-3;
+                field_now_mt = field2_mt;
 
             // transfers of phase k: the set that sampled in phase k-1 with
             // the decision of phase k-1; y1 of phase k-1 into integrator 2
             set_gain     = (phase % 2 == 1) ? 1.0 + set_mismatch / 2.0 : 1.0 - set_mismatch / 2.0;
-            sampled_next = hall_v + ((phase % 2 == 0) ? -offset_v : offset_v)
-                           + ktc_v * gaussian();
+            if (phase % 2 == 0)
+                sampling = slot_a_chop ? 2 : 0;
+            else
+                sampling = slot_b_chop ? 3 : 1;
+            sampled_next = plate_sample(sampling) + ktc_v * gaussian();
             y2 = integrate(y2, (c2s_pf * y1 - cd2_pf * decision * dv_v) / cf2_pf,
                            (c2s_pf + cd2_pf) / cf2_pf,
                            ota2_gain, ota2_tau_ns, ota2_slew_v_us, ota2_high, ota2_low);

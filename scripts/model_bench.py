@@ -12,15 +12,20 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tb"))
 from hall_reading import ReadingError, decimated_value, field_mt  # noqa: E402
 from channel_post import Record  # noqa: E402
 import block_runs  # noqa: E402
+import chop_reference  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "hall_channel_model.sv"
 FIELD_MT = 100.0
 RECORD_BITS = 512
+
+# the first chopped output follows bit 896 of the logic
+CHOPPED_BITS = 1000
 
 RESOLUTION_SEEDS = range(1, 33)
 AGREEMENT_SEED = 1
@@ -114,6 +119,74 @@ def model_reading(folder, program, parameters, values, seed, field=FIELD_MT, off
     return reading, printed
 
 
+def first_chopped(edges):
+    """chopped of the first fall that asserts chopped_valid."""
+    for edge in edges:
+        if edge.kind == "fall" and not edge.reset and edge.outputs.get("chopped_valid") == 1:
+            return edge.outputs["chopped"]
+    raise ReadingError("the logic gave no chopped output")
+
+
+def chopped_field_mt(chopped, values):
+    """A chopped output, twice the reading in decimator counts, in mT."""
+    return field_mt(chopped / (2 * chop_reference.FULL_SCALE), values["dv_mean_mv"] * 1e-3,
+                    values["plate_mean_ma"] * 1e-3)
+
+
+def span_error_pct(positive, negative, field=FIELD_MT):
+    return ((positive - negative) / 2 / field - 1) * 100
+
+
+def chopped_reading(folder, program, parameters, values, field):
+    """The quiet model in closed loop with hall_logic: its first chopped reading."""
+    label = f"model_chopped_{'p' if field > 0 else 'm'}{abs(field):g}"
+    arguments = [f"+params={parameters}", f"+field_mt={field:g}", "+offset_mv=0",
+                 f"+seed={AGREEMENT_SEED}", "+noise=0"]
+    try:
+        edges = chop_reference.closed_loop(folder, program, label, CHOPPED_BITS, arguments)
+    except chop_reference.RecordError as error:
+        raise ReadingError(str(error)) from None
+    verdict = chop_reference.judge(edges)
+    if verdict.failures:
+        raise ReadingError(f"{label}: hall_logic differs from its reference: {verdict.messages[0]}")
+    return chopped_field_mt(first_chopped(edges), values)
+
+
+def model_figures(folder, parameter_file, values):
+    program = compile_model(folder)
+    # ngspice's transient has no device noise, so the model that it is
+    # held against runs with its noise sources off
+    model, printed = model_reading(folder, program, parameter_file, values, AGREEMENT_SEED,
+                                   label="model_quiet", noise=False)
+    print(f"model_mt = {model:.6f}")
+    negative, _ = model_reading(folder, program, parameter_file, values, AGREEMENT_SEED,
+                                field=-FIELD_MT, label="model_quiet_m100", noise=False)
+    print(f"model_m100_mt = {negative:.6f}")
+    plain_error = span_error_pct(model, negative)
+    print(f"span_error_pct = {plain_error:.6f}")
+    print(f"model_y1_peak_v = {float(printed['y1_peak_v']):.6g}")
+    print(f"model_y2_peak_v = {float(printed['y2_peak_v']):.6g}")
+    zero, _ = model_reading(folder, program, parameter_file, values, AGREEMENT_SEED,
+                            field=0.0, label="model_quiet_zero", noise=False)
+    print(f"model_zero_mt = {zero:.6f}")
+
+    try:
+        loop = chop_reference.compile_bench(folder)
+    except chop_reference.RecordError as error:
+        raise ReadingError(str(error)) from None
+    chopped_positive = chopped_reading(folder, loop, parameter_file, values, FIELD_MT)
+    chopped_negative = chopped_reading(folder, loop, parameter_file, values, -FIELD_MT)
+    chopped_error = span_error_pct(chopped_positive, chopped_negative)
+    print(f"model_chopped_p100_mt = {chopped_positive:.6f}")
+    print(f"model_chopped_m100_mt = {chopped_negative:.6f}")
+    print(f"chopped_span_error_pct = {chopped_error:.6f}")
+    print(f"chopped_span_difference_pct = {chopped_error - plain_error:.6f}")
+
+    readings = [model_reading(folder, program, parameter_file, values, seed)[0] for seed in RESOLUTION_SEEDS]
+    print(f"resolution_mt = {statistics.stdev(readings):.6f}")
+    return model
+
+
 def write_parameters(folder, values):
     path = Path(folder) / "model_parameters.txt"
     block_runs.write_parameters(path, {"temp_c": float(os.environ["SIGNOFF_TEMP"]), **values})
@@ -138,21 +211,7 @@ def main(argv=None):
         print(f"ota1_gain_db = {20 * math.log10(values['ota1_gain']):.6f}")
         parameter_file = write_parameters(folder, values)
 
-        program = compile_model(folder)
-        # ngspice's transient has no device noise, so the model that it is
-        # held against runs with its noise sources off
-        model, printed = model_reading(folder, program, parameter_file, values, AGREEMENT_SEED,
-                                       label="model_quiet", noise=False)
-        print(f"model_mt = {model:.6f}")
-        negative, _ = model_reading(folder, program, parameter_file, values, AGREEMENT_SEED,
-                                    field=-FIELD_MT, label="model_quiet_m100", noise=False)
-        print(f"model_m100_mt = {negative:.6f}")
-        print(f"span_error_pct = {((model - negative) / 2 / FIELD_MT - 1) * 100:.6f}")
-        print(f"model_y1_peak_v = {float(printed['y1_peak_v']):.6g}")
-        print(f"model_y2_peak_v = {float(printed['y2_peak_v']):.6g}")
-
-        readings = [model_reading(folder, program, parameter_file, values, seed)[0] for seed in RESOLUTION_SEEDS]
-        print(f"resolution_mt = {statistics.stdev(readings):.6f}")
+        model = model_figures(folder, parameter_file, values)
 
         if not arguments.no_transistors:
             transistor = transistor_reading(folder)

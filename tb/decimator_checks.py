@@ -11,10 +11,16 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+import chop_reference  # noqa: E402
+from chop_reference import RecordError  # noqa: E402
+
 DECIMATOR = ROOT / "rtl" / "sinc3_decimator.sv"
+LOGIC = [DECIMATOR, ROOT / "rtl" / "chop_sequencer.sv", ROOT / "rtl" / "hall_logic.sv"]
 MODEL = ROOT / "model" / "hall_channel_model.sv"
 BENCH = ROOT / "tb" / "decimator_bench.sv"
 RESET = ROOT / "tb" / "decimator_reset.sv"
+CHOP_RESET = ROOT / "tb" / "chop_reset.sv"
 
 # ----------------------------------------------------------------------------
 # Cases
@@ -38,9 +44,33 @@ CASES = [
     ("late_reset", "m100", ["+late=300", "+again=1100", "+change_ns=15"], 2048),
 ]
 
+# closed loop of the model and hall_logic: name, field (mT), plate offset
+# (mV), channel offset (uV), bits the logic takes, bench arguments. The
+# skewed cases move the sequencer's bit count by one early in the run, as a
+# reset released close to a DCLK fall can.
+CHOP_CASES = [
+    ("zero_offset",   0,    5, 0,    1800, []),
+    ("p100",          100,  0, 0,    1800, []),
+    ("m100",          -100, 0, 0,    1800, []),
+    ("p175",          175,  0, 0,    3300, []),
+    ("p150_offset",   150,  0, 1500, 2800, []),
+    ("mid_reset",     100,  5, 0,    2500, ["+again=700", "+held=4"]),
+    ("count_lead",    100,  0, 0,    1800, ["+skew=1"]),
+    ("count_lag",     -100, 5, 0,    1800, ["+skew=-1"]),
+]
+CHOP_SEED = 1
+CHOPPED_NEEDED = 3
+
+# The model's defaults (22 mV, 1 mA) put full scale at 200 mT. Chopped and
+# removed are twice a reading in decimator counts.
+MODEL_DV_MV          = 22.0
+MODEL_FULL_SCALE_MT  = 200.0
+READING_TOLERANCE_MT = 0.5
+
 BENCH_FIGURES = ["bits", "outputs", "full", "lowest", "highest", "unknown",
                  "mismatches"]
 RESET_FIGURES = ["checked_bits", "unknown_bits"]
+CHOP_RESET_FIGURES = ["checked_bits", "unknown_bits", "chopped_outputs"]
 DIAGNOSTIC = re.compile(r"^(mismatch at bit|unknown output at bit|unknown bit) ")
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 
@@ -131,18 +161,88 @@ def reset(folder):
     print(f"unknown_bits = {found['unknown_bits']}")
 
 
+def chopped_mt(counts):
+    return counts / (2 * chop_reference.FULL_SCALE) * MODEL_FULL_SCALE_MT
+
+
+def reading_misses(chopped_outputs, field, channel_uv):
+    """Chopped outputs that miss the field, or whose removed half misses the channel offset."""
+    offset_mt = channel_uv * 1e-3 / MODEL_DV_MV * MODEL_FULL_SCALE_MT
+    misses = []
+    for _, chopped, removed in chopped_outputs:
+        for label, value, expected in (("chopped", chopped, field), ("removed", removed, offset_mt)):
+            if abs(chopped_mt(value) - expected) > READING_TOLERANCE_MT:
+                misses.append(f"{label} reads {chopped_mt(value):.3f} mT, expected {expected:.3f}")
+    return misses
+
+
+def chop_bench(folder):
+    try:
+        program = chop_reference.compile_bench(folder)
+    except RecordError as error:
+        raise CheckError(str(error)) from None
+
+    counts = {}
+    for name, field, plate_mv, channel_uv, bits, extra in CHOP_CASES:
+        arguments = [f"+field_mt={field}", f"+offset_mv={plate_mv}", f"+seed={CHOP_SEED}", *extra]
+        if channel_uv:
+            parameters = folder / f"chop_{name}.params"
+            parameters.write_text(f"front_offset_uv {channel_uv}\n")
+            arguments.append(f"+params={parameters}")
+        try:
+            edges = chop_reference.closed_loop(folder, program, f"chop_{name}", bits, arguments)
+        except RecordError as error:
+            raise CheckError(str(error)) from None
+        verdict = chop_reference.judge(edges)
+        if len(verdict.chopped) < CHOPPED_NEEDED:
+            raise CheckError(f"{name}: {len(verdict.chopped)} chopped outputs, "
+                             f"{CHOPPED_NEEDED} needed")
+        for message in verdict.messages:
+            print(f"{name}: {message}", file=sys.stderr)
+
+        # A model that ignores CHOP passes the logic's checks, so every
+        # chopped output must also read the field and the channel offset.
+        misses = reading_misses(verdict.chopped, field, channel_uv)
+        for message in misses:
+            print(f"{name}: {message}", file=sys.stderr)
+        counts[name] = verdict.failures + len(misses)
+        print(f"chopped_{name} = {len(verdict.chopped)}")
+        print(f"reading_{name}_mt = {chopped_mt(verdict.chopped[0][1]):.3f}")
+
+    for name, count in counts.items():
+        print(f"failures_{name} = {count}")
+    print(f"failures = {sum(counts.values())}")
+
+
+def chop_reset(folder):
+    compile_bench([*LOGIC, CHOP_RESET], "chop_reset.vvp", folder)
+    found = figures(run(["vvp", "-n", "chop_reset.vvp"], folder),
+                    CHOP_RESET_FIGURES, "chop_reset")
+    if found["checked_bits"] < 1:
+        raise CheckError("chop_reset: no output bit was checked")
+    if found["chopped_outputs"] < 2:
+        raise CheckError("chop_reset: fewer than two chopped outputs came "
+                         "out, one after each reset expected")
+    print(f"checked_bits = {found['checked_bits']}")
+    print(f"unknown_bits = {found['unknown_bits']}")
+
+
+CHECKS = {"bench": bench, "reset": reset, "chop_bench": chop_bench,
+          "chop_reset": chop_reset}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Decimator bench or reset test, in $SIGNOFF_DIR or "
-                    "build/decimator.")
-    parser.add_argument("check", choices=["bench", "reset"])
+        description="Decimator and hall_logic benches and reset tests, in "
+                    "$SIGNOFF_DIR or build/decimator.")
+    parser.add_argument("check", choices=list(CHECKS))
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "decimator")
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        {"bench": bench, "reset": reset}[arguments.check](folder)
+        CHECKS[arguments.check](folder)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
