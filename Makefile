@@ -11,7 +11,10 @@ CORNER   ?= tt
 MODEL_PARAMETERS := build/signoff/hall_channel.sim.model_fit/spec/model_fit/tt/model_parameters.txt
 OTA1_LOOP        := build/signoff/hall_channel.sim.ota1_loop/spec/ota1_loop/tt/loop.txt
 
-.PHONY: reading layout extract test unit signoff bench decimator crossings overload sweeps plots clean
+COSIM    := build/cosim/chop_cosim.vvp
+LOGIC    := rtl/sinc3_decimator.sv rtl/chop_sequencer.sv rtl/hall_logic.sv
+
+.PHONY: reading layout extract cosim test unit signoff bench decimator crossings overload chopped sweeps plots clean
 
 # one channel reading at +100 mT at the typical corner
 reading: extract
@@ -20,6 +23,13 @@ reading: extract
 # drawn first integrator: build/gds/integrator1.gds
 layout:
 	$(PYTHON) layout/integrator1.py
+
+# the channel logic as ngspice's d_cosim runs it in the chopped benches
+cosim: $(COSIM)
+
+$(COSIM): $(LOGIC) benches/chop_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
 
 # its extraction, with the parallel fingers of each transistor joined so that
 # a channel reading costs what it does on the schematic
@@ -40,7 +50,7 @@ unit:
 # readings, and its log is printed when both have ended.
 OTHERS := $(filter-out $(CONFIG),$(CONFIGS))
 
-signoff: extract
+signoff: extract cosim
 	@mkdir -p build/logs; status=0; \
 	for config in $(OTHERS); do \
 	    name=$$(basename $$config .toml); rm -f build/logs/$$name.status; \
@@ -55,7 +65,7 @@ signoff: extract
 	exit $$status
 
 # one bench at one corner while designing: make bench BENCH=span CORNER=ss_cold
-bench: extract
+bench: extract cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # decimator bench on the model's bitstream and reset test, in build/decimator
@@ -72,6 +82,12 @@ crossings: extract
 # with the peaks of y1 and y2
 overload: extract
 	$(SIGNOFF) sim crossings/crossings.toml overload --corner ss_cold
+
+# outside CI: chopped readings over six seeds at tt and three at ss_cold and
+# ff_hot, at 1 and 5 mV of plate offset, and at +-100 mT at tt; writes
+# doc/chopped.rst
+chopped: extract cosim
+	$(PYTHON) scripts/chopped_runs.py
 
 # ----------------------------------------------------------------------------
 # Sweeps and plots, outside CI
