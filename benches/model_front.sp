@@ -9,6 +9,11 @@ model_front: input-referred offset of the plate drive and first integrator
 * so the finite gain's leak can be told from the offset. Over
 * whole cycles of four phases the drift of y1 is four times the front end's
 * offset, referred to the plate by Cs1 over Cf1 = 1.
+*
+* The decision follows its pattern only while the strobe is high, in the gap,
+* as the comparator's does. A decision that changes within a transfer moves
+* the bottom plates from one reference to the other a second time, which
+* lowers the mean reference difference that the model's reading uses.
 
 * signoff's corner header and block netlist, which block_runs.py puts beside
 * the deck with the bench supplies and plate, and the value of first
@@ -21,14 +26,24 @@ model_front: input-referred offset of the plate drive and first integrator
 .include hall_plate.spice
 
 * ----------------------------------------------------------------------------
-* Clock through 50 ohm, and the decision from 5.75 us in steps of two phases
+* Clock through 50 ohm, and the decision pattern from 5.75 us in steps of two
+* phases, passed to Q and QB in each strobe with an edge of about 0.5 ns
 * ----------------------------------------------------------------------------
-Vclock    clk_s   0     PULSE(0 {vdd} 6u 1n 1n 499n 1u)
-Rclock    clk_s   CLK   50
-Vdecision q_s     0     PULSE({(1 - first) * vdd} {first * vdd} 5.75u 1n 1n 999n 2u)
-Rdecision q_s     Q     1k
-Vdecisionb qb_s   0     PULSE({first * vdd} {(1 - first) * vdd} 5.75u 1n 1n 999n 2u)
-Rdecisionb qb_s   QB    1k
+Vclock     clk_s    0      PULSE(0 {vdd} 6u 1n 1n 499n 1u)
+Rclock     clk_s    CLK    50
+Vpattern   pattern  0      PULSE({(1 - first) * vdd} {first * vdd} 5.75u 1n 1n 999n 2u)
+Vpatternb  patternb 0      PULSE({first * vdd} {(1 - first) * vdd} 5.75u 1n 1n 999n 2u)
+Shold      pattern  held   strobe 0 strobe_switch
+Sholdb     patternb heldb  strobe 0 strobe_switch
+Chold      held     0      10f
+Choldb     heldb    0      10f
+Edecision  q_s      0      held  0 1
+Rdecision  q_s      Q      1k
+Edecisionb qb_s     0      heldb 0 1
+Rdecisionb qb_s     QB     1k
+Cdecision  Q        0      0.5p
+Cdecisionb QB       0      0.5p
+.model strobe_switch sw vt={vdd / 2} vh=0.1 ron=100 roff=1e12
 
 * ----------------------------------------------------------------------------
 * Plate drive, first integrator and phase logic, wired as in the channel
@@ -103,9 +118,9 @@ Xsumbn    ltopbn phiae VCMI 0    sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(retp) v(retn) v(vdd) v(vrefp) v(vrefn) i(v.xplate.vsense1) i(v.xplate.vsense2)
+save v(retp) v(retn) v(vdd) v(vrefp) v(vrefn) i(v.xplate.vsense1) i(v.xplate.vsense2) v(q) v(phia) v(phib)
 tran 10n 38u 0 100n uic
 rusage accept traniter trantime
-wrdata front.txt v(retp) v(retn) v(vdd) v(vrefp) v(vrefn) i(v.xplate.vsense1) i(v.xplate.vsense2)
+wrdata front.txt v(retp) v(retn) v(vdd) v(vrefp) v(vrefn) i(v.xplate.vsense1) i(v.xplate.vsense2) v(q) v(phia) v(phib)
 .endc
 .end

@@ -362,6 +362,29 @@ def front_offset(high, low):
             "mean_high": mean_high, "mean_low": mean_low}
 
 
+def decision_in_gap(record):
+    """Number of decision changes from FRONT_START, all in the gaps.
+
+    A select follows the decision while its main phase is high, so a change
+    within a transfer draws a second charge from the references.
+    """
+    for name in ("v(q)", "v(phia)", "v(phib)"):
+        if name not in record:
+            raise ReadingError(f"the front-end record has no column {name}")
+    time = record["time"]
+    vdd = vdd_of(record)
+    changes = np.sort(np.concatenate([crossings(time, record["v(q)"], vdd / 2, falling=False),
+                                      crossings(time, record["v(q)"], vdd / 2, falling=True)]))
+    changes = changes[changes >= FRONT_START]
+    if len(changes) < CYCLE_PHASES:
+        raise ReadingError(f"the decision changes {len(changes)} times from {FRONT_START * 1e6:g} us")
+    for phase in ("v(phia)", "v(phib)"):
+        high = changes[np.interp(changes, time, record[phase]) >= vdd / 2]
+        if len(high):
+            raise ReadingError(f"the decision changes at {high[0] * 1e6:.4f} us while {phase} is high")
+    return len(changes)
+
+
 def front_levels(record):
     """Plate current and reference difference, as a reading takes them and as the plate and DAC see them."""
     for name in ("v(vrefp)", "v(vrefn)", "i(v.xplate.vsense1)", "i(v.xplate.vsense2)"):
@@ -510,6 +533,8 @@ def parameters(folder, logs):
     values, extra = {}, {}
 
     records = {deck: read_wrdata(folder / f"{deck}.txt") for deck in FRONT}
+    for record in records.values():
+        decision_in_gap(record)
     front = front_offset(records["model_front_high"], records["model_front_low"])
     values["front_offset_uv"] = front["offset"] * 1e6
     extra["front_leak"] = front["leak"]

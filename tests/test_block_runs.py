@@ -388,3 +388,43 @@ def test_orientation_currents_need_one_change_of_chop():
     record["v(chop)"] = np.zeros_like(record["time"])
     with pytest.raises(ReadingError):
         block_runs.orientation_currents(record)
+
+
+# ----------------------------------------------------------------------------
+# Decision changes of the front-end run
+# ----------------------------------------------------------------------------
+def decision_record(change_at):
+    """Main phases from 6 us with 15 ns gaps; the decision goes two phases
+    high, two low, changing change_at after the start of every other phase."""
+    time = np.arange(0.0, 38e-6, 0.5e-9)
+    into = (time - 6e-6) % PHASE
+    main = (time >= 6e-6) & (into >= 15e-9)
+    phase_b = ((time - 6e-6) % (2 * PHASE)) >= PHASE
+    steps = np.floor((time - 6e-6 - change_at) / (2 * PHASE))
+    decision = np.where(steps % 2 == 0, VDD, 0.0)
+    return {"time": time, "v(vdd)": np.full_like(time, VDD), "v(q)": decision,
+            "v(phia)": np.where(main & ~phase_b, VDD, 0.0), "v(phib)": np.where(main & phase_b, VDD, 0.0)}
+
+
+def test_decision_that_changes_in_the_gap_passes():
+    assert block_runs.decision_in_gap(decision_record(7e-9)) == 18
+
+
+@pytest.mark.parametrize("change_at", [250e-9, 0.75e-6])
+def test_decision_that_changes_within_a_transfer_fails(change_at):
+    with pytest.raises(ReadingError, match="while v\\(phi[ab]\\) is high"):
+        block_runs.decision_in_gap(decision_record(change_at))
+
+
+def test_decision_that_never_changes_fails():
+    record = decision_record(7e-9)
+    record["v(q)"] = np.full_like(record["time"], VDD)
+    with pytest.raises(ReadingError, match="changes 0 times"):
+        block_runs.decision_in_gap(record)
+
+
+def test_decision_check_needs_the_main_phases():
+    record = decision_record(7e-9)
+    del record["v(phib)"]
+    with pytest.raises(ReadingError, match="no column v\\(phib\\)"):
+        block_runs.decision_in_gap(record)
