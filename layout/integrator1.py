@@ -33,6 +33,7 @@ STRIP = 0.23        # met1 over a source or drain
 TRACK = 0.5         # met2 track
 TRACK_PITCH = 1.0
 STRAP = 0.5         # met3 strap
+SHIELD = 0.3        # grounded line between two groups of buses
 BAND_OFFSET = 0.9
 
 layout = db.Layout()
@@ -207,41 +208,72 @@ class Row:
         if kind == "p":
             box("nwell", x - 0.4, edge - sign * (below + 0.4), self.right + 0.4, far + sign * (above + 0.4))
 
-    def band(self, nets, gates, left, right):
-        """met2 tracks beside the row, nearest first, on the head side if gates."""
+    def band(self, nets, gates, left, right, split=None, reach=None):
+        """met2 tracks beside the row, nearest first, on the head side if gates.
+
+        A pair of nets is one track cut at split, the left net reaching out
+        to reach[0] and the right net to reach[1]. Every jog runs to the far
+        track, so each track of the band is crossed by every jog of the row.
+        """
         toward = (1 if self.up else -1) * (1 if gates else -1)
-        start = self.far if gates else self.edge
-        tracks, cursor = {}, start + toward * BAND_OFFSET
-        for net in nets:
-            tracks[net] = cursor + toward * TRACK / 2
-            wire("met2", left, tracks[net], right, tracks[net], TRACK)
-            cursor += toward * TRACK_PITCH
+        start = (self.far if gates else self.edge) + toward * (BAND_OFFSET + TRACK / 2)
+        first, last = reach or (left, right)
+        tracks = Tracks()
+        for index, item in enumerate(nets):
+            y = start + toward * index * TRACK_PITCH
+            if isinstance(item, tuple):
+                wire("met2", first, y, split - 0.6, y, TRACK)
+                wire("met2", split + 0.6, y, last, y, TRACK)
+            else:
+                wire("met2", left, y, right, y, TRACK)
+            for net in item if isinstance(item, tuple) else (item,):
+                tracks.add(net, y)
+        tracks.ends = (start, y)
         for pin in self.pins:
             if pin.toward == toward and pin.net in tracks:
-                wire("met1", pin.x, pin.y, pin.x, tracks[pin.net] + toward * 0.16, STRIP)
+                wire("met1", pin.x, pin.y, pin.x, y + toward * 0.16, STRIP)
                 via(pin.x, tracks[pin.net], "met1", "met2")
-        return tracks, cursor
+        return tracks, y + toward * (TRACK_PITCH - TRACK / 2)
+
+
+class Tracks(dict):
+    """The first track of each net in a band, every track in order, and the two end tracks."""
+
+    def __init__(self, ends=()):
+        super().__init__()
+        self.ends, self.order = ends, []
+
+    def add(self, net, y):
+        self.setdefault(net, y)
+        self.order.append((net, y))
+
+    def every(self, net):
+        return [y for name, y in self.order if name == net]
 
 
 def band_height(nets):
     return BAND_OFFSET + len(nets) * TRACK_PITCH
 
 
-def strap(x, ys, width=STRAP):
-    """A vertical met3 strap over met2 tracks, with a via down to each."""
-    wire("met3", x, min(ys), x, max(ys), width)
+def join(x, net, bands, width=STRAP):
+    """A vertical met3 strap across whole bands, with a via to each track of net."""
+    ys = [y for band in bands for y in band.every(net)]
+    ends = [y for band in bands for y in band.ends]
+    wire("met3", x, min(ends), x, max(ends), width)
     for y in ys:
         via(x, y, "met2", "met3")
 
 
 def bus_ends(buses, turn, bottom_tracks, top_tracks, top_end):
-    """Bottom-plate buses down to a met3 strap, top-plate buses along met4."""
+    """Bottom-plate buses down to a met3 strap, top-plate buses along met4, both across the whole band."""
     for (plate, net, x), ys in buses.items():
         if plate == "bottom":
             wire("met2", x, max(ys), x, turn, TRACK)
-            strap(x, [turn, bottom_tracks[net]])
+            via(x, turn, "met2", "met3")
+            join(x, net, [bottom_tracks, Tracks((turn, turn))])
         else:
-            wire("met4", x, top_end(ys), x, top_tracks[net], TRACK)
+            far = max(top_tracks.ends, key=lambda y: abs(y - top_end(ys)))
+            wire("met4", x, top_end(ys), x, far, TRACK)
             via(x, top_tracks[net], "met2", "met4")
 
 
@@ -249,7 +281,7 @@ def bus_ends(buses, turn, bottom_tracks, top_tracks, top_end):
 # MIM capacitors
 # ----------------------------------------------------------------------------
 PLATE = 11.28       # met3 under an 11 um capm
-CHANNEL = 4.4       # between columns, for two groups' buses
+CHANNEL = 5.0       # between columns, for two groups' buses and a shield
 ROW_GAP = 1.5
 PITCH_X = PLATE + CHANNEL
 PITCH_Y = PLATE + ROW_GAP
@@ -273,9 +305,9 @@ def unit(px, py, side):
     x1, x2 = mirror(px, side, 10.2, 11.0)
     cuts("via3", x1, py + 8.2, x2, py + 9.8, 0.2, 0.2)
     box("met4", x1, py + 8.2, x2, py + 9.8)
-    x1, x2 = mirror(px, side, 10.2, PLATE + 1.9)
+    x1, x2 = mirror(px, side, 10.2, PLATE + 1.6)
     box("met4", x1, py + 8.7, x2, py + 9.3)
-    bottom_bus, top_bus = (sum(mirror(px, side, offset, offset)) / 2 for offset in (PLATE + 0.6, PLATE + 1.65))
+    bottom_bus, top_bus = (sum(mirror(px, side, offset, offset)) / 2 for offset in (PLATE + 0.5, PLATE + 1.35))
     via(bottom_bus, py + 2.0, "met2", "met3", rows=2)
     return bottom_bus, py + 2.0, top_bus, py + 9.0
 
@@ -336,6 +368,21 @@ def capacitors(x0, y0, grid, ring=True):
     return buses
 
 
+def shields(x0, columns, spans, grounds):
+    """VSS lines down the middle of every channel of an array, spans[layer] = (y1, y2).
+
+    The two groups that share a channel would otherwise couple to each
+    other, and only some of them have a twin with the same neighbour.
+    """
+    for column in range(-1, columns):
+        x = x0 + column * PITCH_X + PLATE + CHANNEL / 2
+        for layer, (low, high) in spans.items():
+            wire(layer, x, low, x, high, SHIELD)
+        for y in [spans["met2"][0]] + [y for band in grounds for y in band.every("VSS")]:
+            upper = max((layer for layer, span in spans.items() if min(span) <= y <= max(span)), key=METALS.index)
+            via(x, y, "met2", upper)
+
+
 # ============================================================================
 # Floorplan
 # ============================================================================
@@ -349,11 +396,40 @@ CS_ROWS = 8
 CS_NETS = {"ap": ("topap", "botap"), "an": ("topan", "botan"), "bp": ("topbp", "botbp"), "bn": ("topbn", "botbn"),
            "fp": ("sumn", "FBP"), "fn": ("sump", "FBN")}
 
-# OTA capacitors: compensation, CMFB sensing and the two switched sets
+# OTA capacitors: compensation, CMFB sensing and the two switched sets, the
+# N half the mirror image of the P half
 OTA_COLUMNS = [[("OUTP", "VSS", "left")] * 2] * 2 + [[("ctrl", "OUTP", "left")] * 2] * 2 \
-    + [[("ar_p", "al_p", "left"), ("br_p", "bl_p", "right")]] * 2 + [[("ar_n", "al_n", "left"), ("br_n", "bl_n", "right")]] * 2 \
+    + [[("ar_p", "al_p", "left"), ("br_p", "bl_p", "right")], [("br_p", "bl_p", "right"), ("ar_p", "al_p", "left")]] \
+    + [[("br_n", "bl_n", "left"), ("ar_n", "al_n", "right")], [("ar_n", "al_n", "right"), ("br_n", "bl_n", "left")]] \
     + [[("ctrl", "OUTN", "right")] * 2] * 2 + [[("OUTN", "VSS", "right")] * 2] * 2
 OTA_ROWS = 4
+
+# ----------------------------------------------------------------------------
+# Track orders
+# ----------------------------------------------------------------------------
+# Nearest the row first. A pair is one track, cut at the middle, that carries
+# the left net on the left and the right net on the right. Nets of the two
+# sides that share a band lie side by side between two shields, so each one
+# has the same neighbours as its twin.
+BOTTOM_GATES = ["VSS", ("SELAP", "SELBP"), ("SELAN", "SELBN"), "VSS", ("PHIA", "PHIB"), "VSS"]
+BOTTOM_NETS = ["VSS", ("INAP", "INBP"), ("INAN", "INBN"), "VSS", "VREFP", "VREFN", "VSS", "botap", "botan", "VSS",
+               "botbn", "botbp", "VSS", "FBP", "FBN", "VSS"]
+TOP_NETS = ["VSS", "sump", "sumn", "VSS", "VCMI", "VSS", "topap", "topan", "VSS", "topbn", "topbp", "VSS"]
+TOP_GATES = ["VSS", "PHIAE", "PHIBE", "VSS"]
+PAIR_GATES = ["VDD", "sumn", "sump", "VDD"]
+PAIR_NETS = ["VDD", "foldp", "foldn", "VDD", "tail"]
+LOAD_NETS = ["VDD", "topp", "topn", "VDD", "tail"]
+PMOS_NETS = ["VDD", ("topp", "topn"), ("OUTP", "OUTN"), "VDD"]
+NMOS_NETS = ["VSS", ("foldp", "foldn"), ("OUTP", "OUTN"), "VSS"]
+SINK_NETS = ["VSS", ("foldp", "foldn"), "VSS"]
+CMFB_GATES = ["VSS", "PHIA", "PHIB", "VSS"]
+CMFB_NETS = ["VSS", "VCMO", "VBN", "ctrl", "VSS", ("al_p", "al_n"), ("bl_p", "bl_n"), "VSS", ("ar_p", "ar_n"),
+             ("br_p", "br_n"), "VSS", ("OUTP", "OUTN"), "VSS"]
+
+# names in the mirror image: set B of set A, the N side of the P side
+SET_B = {"PHIA": "PHIB", "PHIAE": "PHIBE", "PHIBE": "PHIAE", "SELAP": "SELBP", "SELAN": "SELBN", "INAP": "INBP",
+         "INAN": "INBN", "botap": "botbp", "botan": "botbn", "topap": "topbp", "topan": "topbn"}
+SIDE_N = {"topp": "topn", "foldp": "foldn", "OUTP": "OUTN", "al_p": "al_n", "ar_p": "ar_n", "bl_p": "bl_n", "br_p": "br_n"}
 
 
 def single(width, device):
@@ -365,30 +441,45 @@ def flipped(islands):
     return [(width, length, gates[::-1], strips[::-1]) for width, length, gates, strips in islands[::-1]]
 
 
+def rename(islands, names):
+    return [(width, length, [names.get(net, net) for net in gates], [names.get(net, net) for net in strips])
+            for width, length, gates, strips in islands]
+
+
 def build():
     x0 = 30.0
     centre = x0 + (11 * PITCH_X + PLATE) / 2
     rail_vss = x0 - PITCH_X - 1.6
     rail_phase = rail_vss - 3.0
     left, right = rail_phase - 1.0, 2 * centre - rail_phase + 1.0
+    zone = x0 - 2.0
+
+    # Cut OTA tracks end just past the margin straps. Reaching the rails,
+    # PHIA would cross P nets alone and PHIB N nets alone.
+    reach = (zone - 12.0, 2 * centre - zone + 12.0)
 
     def mirrored(x):
         return 2 * centre - x
 
+    def halves(islands, names, edge, kind, up, spread, **options):
+        """A row of islands left of the middle and its mirror image, renamed, on the right."""
+        width = row_width(islands, options.get("gap", 1.0), options.get("tap_every"))
+        row = Row(centre - spread - width, edge, kind, islands, up, **options)
+        other = Row(centre + spread, edge, kind, flipped(rename(islands, names)), up, **options)
+        row.pins += other.pins
+        return row
+
     # ------------------------------------------------------------------------
     # Bottom-plate switches
     # ------------------------------------------------------------------------
-    set_a = single(4, [("botap", "PHIA", "INAP"), ("botap", "SELAP", "VREFP"), ("botap", "SELAN", "VREFN"),
-                       ("botan", "SELAN", "VREFP"), ("botan", "SELAP", "VREFN"), ("botan", "PHIA", "INAN")])
-    set_b = single(4, [("botbp", "PHIB", "INBP"), ("botbp", "SELBP", "VREFP"), ("botbp", "SELBN", "VREFN"),
-                       ("botbn", "SELBN", "VREFP"), ("botbn", "SELBP", "VREFN"), ("botbn", "PHIB", "INBN")])
-    islands = set_a + flipped(set_b)
-    gate_nets = ["SELAP", "SELBP", "SELAN", "SELBN", "PHIA", "PHIB"]
-    edge = band_height(gate_nets) + 4.55
-    bottom = Row(centre - row_width(islands, tap_every=6) / 2, edge, "n", islands, up=False, tap_every=6)
-    bottom_gates, _ = bottom.band(gate_nets, True, left, right)
-    bottom_nets = ["VREFP", "VREFN", "INAP", "INBP", "INAN", "INBN", "VSS", "botap", "botbp", "botan", "botbn", "FBP", "FBN"]
-    bottom_tracks, cursor = bottom.band(bottom_nets, False, left, right)
+    # set A on the left and set B, its mirror image, on the right, each with
+    # its N half the mirror image of its P half
+    plate_p = single(4, [("botap", "PHIA", "INAP"), ("botap", "SELAP", "VREFP"), ("botap", "SELAN", "VREFN")])
+    plate_n = single(4, [("botan", "PHIA", "INAN"), ("botan", "SELAN", "VREFP"), ("botan", "SELAP", "VREFN")])
+    edge = band_height(BOTTOM_GATES) + 4.55
+    bottom = halves(plate_p + flipped(plate_n), SET_B, edge, "n", up=False, spread=3.0)
+    bottom_gates, _ = bottom.band(BOTTOM_GATES, True, left, right, centre)
+    bottom_tracks, cursor = bottom.band(BOTTOM_NETS, False, left, right, centre)
 
     # ------------------------------------------------------------------------
     # Cs1 and Cf1
@@ -408,18 +499,15 @@ def build():
     # ------------------------------------------------------------------------
     # Top-plate switches
     # ------------------------------------------------------------------------
-    # Each top-plate track of set A has the same two neighbours as its twin in
-    # set B, which is why the summing nodes and VCMI get two tracks each.
-    top_nets = ["sumn", "topap", "VCMI", "topbp", "sumn#2", "sump", "topan", "VCMI#2", "topbn", "sump#2", "VSS"]
-    edge = array_top + 1.5 + band_height(top_nets)
-    islands = single(2, [("topap", "PHIBE", "sumn"), ("topap", "PHIAE", "VCMI"), ("topan", "PHIAE", "VCMI"), ("topan", "PHIBE", "sump")])
-    islands += flipped(single(2, [("topbp", "PHIAE", "sumn"), ("topbp", "PHIBE", "VCMI"), ("topbn", "PHIBE", "VCMI"), ("topbn", "PHIAE", "sump")]))
-    plates = Row(centre - row_width(islands) / 2, edge, "n", islands, up=True)
-    top_tracks, _ = plates.band(top_nets, False, left, right)
-    phase_tracks, cursor = plates.band(["PHIAE", "PHIBE"], True, left, right)
-
-    # bus ends
+    edge = array_top + 1.5 + band_height(TOP_NETS)
+    islands = single(2, [("topap", "PHIBE", "sumn"), ("topap", "PHIAE", "VCMI")])
+    islands += flipped(single(2, [("topan", "PHIBE", "sump"), ("topan", "PHIAE", "VCMI")]))
+    plates = halves(islands, SET_B, edge, "n", up=True, spread=3.0)
+    top_tracks, _ = plates.band(TOP_NETS, False, left, right)
+    top_gates, cursor = plates.band(TOP_GATES, True, left, right)
     bus_ends(buses, turn, bottom_tracks, top_tracks, min)
+    shields(x0, len(CS_COLUMNS), {"met3": (bottom_tracks.ends[0], turn), "met2": (turn, array_top),
+                                  "met4": (turn, top_tracks.ends[0])}, [bottom_tracks, top_tracks])
 
     # ------------------------------------------------------------------------
     # OTA
@@ -429,121 +517,112 @@ def build():
     pair_strips = ["tail" if strip % 2 else ("foldn" if strip % 4 == 0 else "foldp") for strip in range(61)]
     dummies = (25, 1.25, ["VDD", "VDD"], ["VDD"] * 3)
     islands = [dummies, (25, 1.25, pair_gates, pair_strips), dummies]
-    nets = ["sump", "sumn", "VDD"]
-    edge = cursor + 0.5 + band_height(nets) + 0.55 + 25
+    edge = cursor + 0.5 + band_height(PAIR_GATES) + 0.55 + 25
     pair = Row(centre - row_width(islands, 1.5) / 2, edge, "p", islands, up=False, lvt=True, gap=1.5, ring=True)
-    pair_gate_tracks, _ = pair.band(nets, True, left, right)
-    pair_tracks, cursor = pair.band(["tail", "foldn", "foldp", "VDD"], False, left, right)
+    pair_gate_tracks, _ = pair.band(PAIR_GATES, True, left, right)
+    pair_tracks, cursor = pair.band(PAIR_NETS, False, left, right)
 
-    # tail and loads on one diffusion, loads at the ends
-    pairs = ["topp", "topn"] + ["tail"] * 12 + ["topn", "topp"]
+    # tail and loads on one diffusion, each load split between the two ends
+    pairs = ["topp", "topn"] + ["tail"] * 12 + ["topp", "topn"]
     strips = ["VDD" if strip % 2 == 0 else pairs[strip // 2] for strip in range(33)]
     islands = [(21, 4, ["VBP"] * 32, strips)]
-    nets = ["VDD", "tail", "topp", "topn"]
-    edge = cursor + 0.5 + band_height(nets)
+    edge = cursor + 0.5 + band_height(LOAD_NETS)
     loads = Row(centre - row_width(islands) / 2, edge, "p", islands, up=True, ring=True)
-    load_tracks, _ = loads.band(nets, False, left, right)
+    load_tracks, _ = loads.band(LOAD_NETS, False, left, right)
     vbp_tracks, cursor = loads.band(["VBP"], True, left, right)
 
     # PMOS cascodes
-    islands = [(20, 1, ["VBPC"] * 4, ["topp", "OUTP"] * 2 + ["topp"]), (20, 1, ["VBPC"] * 4, ["topn", "OUTN"] * 2 + ["topn"])]
-    nets = ["VDD", "topp", "topn", "OUTP", "OUTN"]
-    edge = cursor + 0.5 + band_height(nets)
-    pmos = Row(centre - row_width(islands, 4) / 2, edge, "p", islands, up=True, gap=4)
-    pmos_tracks, _ = pmos.band(nets, False, left, right)
+    island = (20, 1, ["VBPC"] * 4, ["topp", "OUTP"] * 2 + ["topp"])
+    edge = cursor + 0.5 + band_height(PMOS_NETS)
+    pmos = halves([island], SIDE_N, edge, "p", up=True, spread=2.0)
+    pmos_tracks, _ = pmos.band(PMOS_NETS, False, left, right, centre, reach)
     vbpc_tracks, cursor = pmos.band(["VBPC"], True, left, right)
 
     # NMOS cascodes
-    islands = [(15, 2, ["VBNC"] * 6, ["foldp", "OUTP"] * 3 + ["foldp"]), (15, 2, ["VBNC"] * 6, ["foldn", "OUTN"] * 3 + ["foldn"])]
-    nets = ["VSS", "foldp", "foldn", "OUTP", "OUTN"]
-    edge = cursor + 0.5 + band_height(nets)
-    nmos = Row(centre - row_width(islands, tap_every=1) / 2, edge, "n", islands, up=True, tap_every=1)
-    nmos_tracks, _ = nmos.band(nets, False, left, right)
+    island = (15, 2, ["VBNC"] * 6, ["foldp", "OUTP"] * 3 + ["foldp"])
+    edge = cursor + 0.5 + band_height(NMOS_NETS)
+    nmos = halves([island], SIDE_N, edge, "n", up=True, spread=1.0)
+    nmos_tracks, _ = nmos.band(NMOS_NETS, False, left, right, centre, reach)
     vbnc_tracks, cursor = nmos.band(["VBNC"], True, left, right)
 
-    # sinks with their CMFB shares, two rows a side
+    # sinks in four rows, CMFB share at the ends of the outer two
     sinks = []
-    for index, side in enumerate("ppnn"):
-        fold, up, shared = "fold" + side, index % 2 == 0, index in (0, 3)
-        islands = [(18, 8, ["VBN"] * 19, ["VSS" if strip % 2 == 0 else fold for strip in range(20)])]
-        islands += [(18, 8, ["ctrl"] * 2, ["VSS", fold, "VSS"])] * shared
-        islands = islands if index == 0 else flipped(islands)
-        gate_nets, sd_nets = ["VBN", "ctrl"][:1 + shared], ["VSS", fold]
-        x = centre - row_width(islands) / 2
+    for index in range(4):
+        up, shared = index % 2 == 0, index in (0, 3)
+        gates = ["ctrl"] * shared + ["VBN"] * (10 - shared)
+        islands = [(18, 8, gates, ["VSS" if strip % 2 == 0 else "foldp" for strip in range(11)])]
+        gate_nets = ["VBN", "ctrl"][:1 + shared]
         if up:
-            edge = cursor + 0.5 + band_height(sd_nets)
-            sink = Row(x, edge, "n", islands, up=True, ring=True)
-            sd_tracks = sink.band(sd_nets, False, left, right)[0]
+            edge = cursor + 0.5 + band_height(SINK_NETS)
+            sink = halves(islands, SIDE_N, edge, "n", up=True, spread=0.75, ring=True)
+            sinks.append(sink.band(SINK_NETS, False, left, right, centre, reach)[0])
             gate_tracks, cursor = sink.band(gate_nets, True, left, right)
         else:
             edge = cursor + 0.5 + band_height(gate_nets) + 0.55 + 18
-            sink = Row(x, edge, "n", islands, up=False, ring=True)
+            sink = halves(islands, SIDE_N, edge, "n", up=False, spread=0.75, ring=True)
             gate_tracks = sink.band(gate_nets, True, left, right)[0]
-            sd_tracks, cursor = sink.band(sd_nets, False, left, right)
-        sinks.append(sd_tracks | {"gate " + net: y for net, y in gate_tracks.items()})
+            tracks, cursor = sink.band(SINK_NETS, False, left, right, centre, reach)
+            sinks.append(tracks)
+        sinks.append(gate_tracks)
 
-    # CMFB switches
-    set_a = single(1, [("al_p", "PHIA", "VCMO"), ("ar_p", "PHIA", "VBN"), ("al_p", "PHIB", "OUTP"), ("ar_p", "PHIB", "ctrl"),
-                       ("al_n", "PHIA", "VCMO"), ("ar_n", "PHIA", "VBN"), ("al_n", "PHIB", "OUTN"), ("ar_n", "PHIB", "ctrl")])
-    set_b = single(1, [("bl_p", "PHIB", "VCMO"), ("br_p", "PHIB", "VBN"), ("bl_p", "PHIA", "OUTP"), ("br_p", "PHIA", "ctrl"),
-                       ("bl_n", "PHIB", "VCMO"), ("br_n", "PHIB", "VBN"), ("bl_n", "PHIA", "OUTN"), ("br_n", "PHIA", "ctrl")])
-    islands = set_a + set_b
-    nets = ["PHIA", "PHIB"]
-    edge = cursor + 0.5 + band_height(nets) + 0.55 + 1
-    cmfb = Row(centre - row_width(islands, tap_every=4) / 2, edge, "n", islands, up=False, tap_every=4)
-    cmfb_phases, _ = cmfb.band(nets, True, left, right)
-    cmfb_nets = ["VCMO", "VBN", "ctrl", "al_p", "ar_p", "bl_p", "br_p", "al_n", "ar_n", "bl_n", "br_n", "OUTP", "OUTN", "VSS"]
-    cmfb_tracks, cursor = cmfb.band(cmfb_nets, False, left, right)
+    # CMFB switches, set B the mirror image of set A within each side
+    set_a = single(1, [("al_p", "PHIA", "VCMO"), ("ar_p", "PHIA", "VBN"), ("al_p", "PHIB", "OUTP"), ("ar_p", "PHIB", "ctrl")])
+    set_b = single(1, [("bl_p", "PHIB", "VCMO"), ("br_p", "PHIB", "VBN"), ("bl_p", "PHIA", "OUTP"), ("br_p", "PHIA", "ctrl")])
+    edge = cursor + 0.5 + band_height(CMFB_GATES) + 0.55 + 1
+    cmfb = halves(set_a + flipped(set_b), SIDE_N, edge, "n", up=False, spread=1.0, tap_every=4)
+    cmfb_phases, _ = cmfb.band(CMFB_GATES, True, left, right)
+    cmfb_tracks, cursor = cmfb.band(CMFB_NETS, False, left, right, centre, reach)
 
     # compensation and CMFB capacitors
     turn = cursor + 1.0
     ota_x0 = centre - ((len(OTA_COLUMNS) - 1) * PITCH_X + PLATE) / 2
     grid = [[column[row % 2] for column in OTA_COLUMNS] for row in range(OTA_ROWS)]
     bus_ends(capacitors(ota_x0, turn + 1.5, grid, ring=False), turn, cmfb_tracks, cmfb_tracks, max)
+    ota_top = turn + 1.5 + OTA_ROWS * PITCH_Y
+    shields(ota_x0, len(OTA_COLUMNS), {"met3": (cmfb_tracks.ends[0], turn), "met2": (turn, ota_top),
+                                       "met4": (cmfb_tracks.ends[0], ota_top)}, [cmfb_tracks])
 
     # ------------------------------------------------------------------------
     # Straps
     # ------------------------------------------------------------------------
-    # summing nodes and VCMI over the middle of plate columns, clear of the buses
-    for column, net, tracks in ((2, "sumn", [top_tracks["sumn"], top_tracks["sumn#2"], pair_gate_tracks["sumn"]]),
-                                (3, "sump", [top_tracks["sump"], top_tracks["sump#2"], pair_gate_tracks["sump"]]),
-                                (4, "VCMI", [top_tracks["VCMI"], top_tracks["VCMI#2"]])):
+    # summing nodes over the two outer plate columns, beyond the input pair
+    for column, net in ((0, "sumn"), (1, "sump")):
         x = x0 + column * PITCH_X + PLATE / 2
-        strap(x, tracks)
-        strap(mirrored(x), tracks)
+        join(x, net, [top_tracks, pair_gate_tracks])
+        join(mirrored(x), net, [top_tracks, pair_gate_tracks])
 
-    # OTA nets in the margins, p side on the left
-    zone = min(x0, *(row.left for row in (pair, loads, pmos, nmos, sink, cmfb))) - 2.0
+    # OTA nets in the margins, P side on the left and N side mirrored
+    supplies = [pair_gate_tracks, pair_tracks, load_tracks, pmos_tracks]
+    grounds = [top_tracks, top_gates, nmos_tracks, cmfb_phases, cmfb_tracks] + sinks
     for side, place in (("p", lambda x: x), ("n", mirrored)):
-        joins = [("tail", [pair_tracks["tail"], load_tracks["tail"]]),
-                 ("VDD", [pair_gate_tracks["VDD"], pair_tracks["VDD"], load_tracks["VDD"], pmos_tracks["VDD"]]),
-                 ("top" + side, [load_tracks["top" + side], pmos_tracks["top" + side]]),
-                 ("fold" + side, [pair_tracks["fold" + side], nmos_tracks["fold" + side]]
-                  + [tracks["fold" + side] for tracks in sinks if "fold" + side in tracks]),
-                 ("OUT" + side.upper(), [pmos_tracks["OUT" + side.upper()], nmos_tracks["OUT" + side.upper()],
-                                         cmfb_tracks["OUT" + side.upper()]]),
-                 ("VBN", [tracks["gate VBN"] for tracks in sinks] + [cmfb_tracks["VBN"]]),
-                 ("ctrl", [tracks["gate ctrl"] for tracks in sinks if "gate ctrl" in tracks] + [cmfb_tracks["ctrl"]]),
-                 ("VSS", [top_tracks["VSS"], nmos_tracks["VSS"], cmfb_tracks["VSS"]] + [tracks["VSS"] for tracks in sinks])]
-        for index, (net, ys) in enumerate(joins):
-            strap(place(zone - 1.5 * index), ys)
+        joins = [("tail", [pair_tracks, load_tracks]), ("VDD", supplies),
+                 ("top" + side, [load_tracks, pmos_tracks]), ("fold" + side, [pair_tracks, nmos_tracks] + sinks),
+                 ("OUT" + side.upper(), [pmos_tracks, nmos_tracks, cmfb_tracks]),
+                 ("VBN", sinks + [cmfb_tracks]), ("ctrl", sinks + [cmfb_tracks]), ("VSS", grounds)]
+        for index, (net, bands) in enumerate(joins):
+            join(place(zone - 1.5 * index), net, [band for band in bands if band.every(net)])
 
     # supply and phases along both sides
     for x in (rail_vss, mirrored(rail_vss)):
-        strap(x, [bottom_tracks["VSS"], top_tracks["VSS"]], width=1.4)
-    strap(rail_phase, [bottom_gates["PHIA"], cmfb_phases["PHIA"]])
-    strap(mirrored(rail_phase), [bottom_gates["PHIB"], cmfb_phases["PHIB"]])
+        join(x, "VSS", [bottom_gates, bottom_tracks, top_tracks, top_gates], width=1.4)
+    join(rail_phase, "PHIA", [bottom_gates, cmfb_phases])
+    join(mirrored(rail_phase), "PHIB", [bottom_gates, cmfb_phases])
 
     # ------------------------------------------------------------------------
     # Ports
     # ------------------------------------------------------------------------
     ports = {"VDD": load_tracks, "VSS": top_tracks, "VCMI": top_tracks, "VCMO": cmfb_tracks,
-             "PHIAE": phase_tracks, "PHIBE": phase_tracks, "VBP": vbp_tracks, "VBPC": vbpc_tracks, "VBNC": vbnc_tracks,
-             "VBN": cmfb_tracks, "OUTP": cmfb_tracks, "OUTN": cmfb_tracks}
-    ports |= {net: bottom_gates for net in ("PHIA", "PHIB", "SELAP", "SELAN", "SELBP", "SELBN")}
-    ports |= {net: bottom_tracks for net in ("INAP", "INAN", "INBP", "INBN", "VREFP", "VREFN", "FBP", "FBN")}
+             "PHIAE": top_gates, "PHIBE": top_gates, "VBP": vbp_tracks, "VBPC": vbpc_tracks, "VBNC": vbnc_tracks,
+             "VBN": cmfb_tracks, "PHIA": bottom_gates, "SELAP": bottom_gates, "SELAN": bottom_gates,
+             "VREFP": bottom_tracks, "VREFN": bottom_tracks, "FBP": bottom_tracks, "FBN": bottom_tracks,
+             "INAP": bottom_tracks, "INAN": bottom_tracks}
     for net, tracks in ports.items():
         label("met2", net, left + 0.5, tracks[net])
+    for net, tracks in (("PHIB", bottom_gates), ("SELBP", bottom_gates), ("SELBN", bottom_gates),
+                        ("INBP", bottom_tracks), ("INBN", bottom_tracks)):
+        label("met2", net, right - 0.5, tracks[net])
+    label("met2", "OUTP", reach[0] + 0.5, cmfb_tracks["OUTP"])
+    label("met2", "OUTN", reach[1] - 0.5, cmfb_tracks["OUTN"])
 
 
 def main():
