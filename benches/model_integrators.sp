@@ -127,6 +127,13 @@ Ectl2     ctl2    0      vol='v(vbn) + 0.5*(v(y2p) + v(y2n)) - v(vcmo)'
 Rctl2s    ctl2    xint2.xota.ctrl  1e8
 Rctl2e    ctl2    xint2.xota_ctrl  1e8
 
+* Newton from the default start finds no operating point of the two OTAs
+* and their bias, and gmin and source stepping fail with the drawn first
+* integrator, so the bias and common-mode nodes start near their levels.
+.nodeset v(vbp)=0.50 v(vbpc)=0.10 v(vbnc)=0.89 v(vbn)=0.66
++ v(y1p)=0.60 v(y1n)=0.60 v(y2p)=0.60 v(y2n)=0.60
++ v(xint1.xota.ctrl)=0.66 v(xint1.xota_ctrl)=0.66 v(xint2.xota.ctrl)=0.65 v(xint2.xota_ctrl)=0.65
+
 * ----------------------------------------------------------------------------
 * Run to the end of phase 6
 * ----------------------------------------------------------------------------

@@ -115,6 +115,86 @@ extracted first integrator couples sumn more strongly than sump to VDD
 (27.6 against 15.7 fF) and to PHIAE (2.74 against 0.28 fF). It has not been
 changed.
 
+**Matched devices drawn at a single unit's area.** The switched cascodes
+were written as 20 copies by the instance multiplier (w = 20, m = 20). The
+kit scales a device's threshold draw by the square root of l w mult, and m
+leaves mult at 1, so the 400 um cascode drew 4.1 mV of threshold sigma, the
+sigma of one 20 um unit, against 0.92 mV for its real area (10.89 mV um
+over the square root of 140 um2). The orientation currents therefore
+differed about 4.5 times more than the drawn circuit can, and offset_fold
+measured that spread. Every device whose match matters is now one device of
+nf fingers with w its whole width: the four cascodes and the four drive-low
+switches, the mirror's reference, output and cascode-bias devices, and the
+OTA bias replica (five fingers each). The OTA input pairs, loads and sinks
+already used nf. The MIM capacitors of ota_fc keep m, because their match
+only sets the balance of the output load and the common-mode sense, which
+the differential signal does not see. Every Cs1, Cf1, C2s, Cd2 and Cf2 unit
+is its own instance with its own draw.
+
+**Orientation currents and the fold.** Set A samples orientation A and set
+B orientation B, so a difference d between the two orientations' currents
+scales the plate offset of one set against the other, and the zero reading
+moves by (Voff / 2) d / (S I), 0.227 mT for each 1 % at 5 mV. One cascode's
+threshold moves its orientation's current through the mirror's output
+resistance. A DC sweep of the drive in orientation A, with the plate's low
+terminal lifted by 10 mV and the cascode gate moved by 1 mV, gave the
+figures below (static operating points of plate_bias, spin_switch and the
+bench plate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drive output resistance, mirror L = 0.5 um (kohm)
+     - Current per mV of cascode gate, L = 0.5 um (%)
+     - Drive output resistance, L = 1 um (kohm)
+     - Current per mV of cascode gate, L = 1 um (%)
+   * - tt
+     - 20.7
+     - 0.055
+     - 37.9
+     - 0.031
+   * - ss_cold
+     - 16.4
+     - 0.074
+     - 27.1
+     - 0.046
+   * - ff_hot
+     - 20.8
+     - 0.045
+     - 40.9
+     - 0.027
+   * - ss, 125 C, 1.62 V
+     - 17.0
+     - 0.057
+     - 27.7
+     - 0.037
+   * - ff, 125 C, 1.62 V
+     - 11.6
+     - 0.052
+     - 23.8
+     - 0.034
+
+With 0.92 mV of threshold sigma on each cascode, the difference of two
+orientations has a sigma of 0.92 mV times the square root of 2 times the
+figure above. At L = 0.5 um that is 0.06 to 0.10 %, a fold sigma of 0.013
+to 0.022 mT at 5 mV against the 0.25 mT limit, so offset_fold needs no more
+output resistance. The chopped mode keeps the term Voff ((IA - IB) + (IC -
+ID)) / (4 I), whose sigma at 1 mV of plate offset was 1.8 to 3.0 uT at
+L = 0.5 um, most of the 10 uT goal at three sigma. The mirror's output
+device and reference are therefore 1 um long at the same W/L, which leaves
+0.233 V across the mirror at ss_cold (0.250 V before) and cuts the term by
+about 40 %.
+
+**No second state of the plate drive.** Static operating points of the
+drive in orientation A alone, at tt over seeds 1 to 6, gave 1.014 to
+1.118 mA with the netlists as they were written before (m = 20) and 1.024
+to 1.071 mA after. No seed rests near 0.575 mA. A static point with both
+slots on, as in the handover, gives 0.539 and 0.588 mA in the two
+orientations. Every transient prints each orientation's current (chop_drive,
+offset_fold and the chopped reading), and the plate bias has no
+self-biased loop, since VBC and the mirror both come from IBP.
+
 1.2 OTA and its bias
 --------------------
 
@@ -246,6 +326,30 @@ bit for at least 2.41 ns after that fall (phase_timing at ff, -40 C, 1.98 V;
 3.12 ns at ff_hot), against 0.94 ns before at tt. The block has 112
 transistors instead of 154.
 
+**Slot selects of the chopped mode.** With CHOP, each drive slot has two
+orientations, A or C for slot A and B or D for slot B. A select that changed
+both slots at one phase boundary would turn the outgoing slot off before
+the incoming one was on, since an on cascode's gate is pulled from VDD to
+VBC through a transmission gate, and the plate current would open. Each
+slot therefore takes CHOP only while it is off, through a transmission gate
+onto the gates of its drive NOR and a select inverter, where the level is
+held as charge while the slot drives the plate. Slot A takes it while PHIB
+is high and slot B while PHIA is high, so a change of CHOP is an ordinary
+make-before-break handover. In chop_drive at tt the plate current's least
+value through the change was 0.835 mA, against 0.842 mA at an ordinary
+handover, and PMIR stayed below its ordinary peak. CHOP must change early
+in a phase, so the logic launches it on the rise of DCLK; a change at a
+DCLK fall would race the latch that closes with the ending phase.
+
+**A stuck slot passed the orientation check.** chop_drive first expected
+each set's sampled offset from its orientation's terminal current taken with
+its sign. With slot B held at orientation B (the planted fault), the terminal
+of orientation D sank the plate current instead of sourcing it, the
+expectation changed sign with it, and the check read 4e-5 mV. The
+expectation now takes the current's magnitude, and the same fault reads
+10.37 mV against the row's 1 mV (signoff sim of chop_drive at tt on a
+patched copy).
+
 1.4 First integrator layout
 ---------------------------
 
@@ -254,9 +358,9 @@ body ties only at the ends of rows up to 180 um long, and Magic's full rules
 gave 78 LU.3 and 48 LU.2 markers (diffusion more than 15 um from a tie). The
 kit's KLayout deck does not check this. Tie rings now run along both long
 sides of the input pair, the tail and load row and the sinks. The sinks are
-drawn as 38 fingers of 18 um instead of 19 of 36 um, in two rows, so a ring
-reaches every point, and the switch and cascode rows have tie columns
-between their islands.
+drawn as 38 fingers of 18 um instead of 19 of 36 um, in rows of their own,
+so a ring reaches every point, and the switch and cascode rows have tie
+columns between their islands.
 
 **MIM spacing at the array corners.** Magic gave 28 capm.11 markers because
 the VSS rail on metal3 lay 1.04 um from the top plates of the corner dummy
@@ -264,10 +368,54 @@ units. Those dummies reached the rail only through the dummy ring, so Magic
 took the rail for unrelated metal3, which must stay 1.34 um away. The corner
 dummies now have a metal3 flap on both outer sides.
 
-**Estimated wire loads far below the drawn ones.** The extraction gives 99
+**Estimated wire loads far below the drawn ones.** The extraction gave 99
 to 104 fF on the top plates, 168 fF on the bottom plates and 236 and 269 fF
-on the two summing nodes, against 30, 40 and 60 fF estimated. The two sets
-differ by 0.3 fF on about 99 fF at their top plates.
+on the two summing nodes, against 30, 40 and 60 fF estimated. The drawing of
+the next note gives 111.5 fF on each top plate, 192 fF on each bottom plate
+and 265 fF on each summing node.
+
+**P and N sides coupled unalike.** The met2 tracks of each row's band ran
+across the whole block in an order that gave the two sides different
+neighbours (foldn beside OUTP, FBP beside botbn), and straps to far tracks
+crossed more tracks than those to near ones. The summing nodes had 52.5
+against 40.7 fF to VSS and 15.7 against 27.6 fF to VDD, sumn coupled
+2.74 fF to PHIAE against 0.28 fF on sump, and FBP coupled 18.1 fF to botbn
+against 0.5 fF on FBN (layout/coupling_pairs.py on the extraction). The
+asymmetry carried the channel's offset without mismatch and a fold of the
+plate offset that the chopped mode keeps. A chopped zero-field reading at
+tt with 5 mV of plate offset read a residual of 23.6 uT on the extraction
+and 0.93 uT with the schematic first integrator. With the extraction's
+capacitances to VSS and VDD set equal within each P/N pair and the couplings
+between signals left out, it read 0.09 uT, and set equal within each set
+A/B pair instead, 21 uT (netlists edited by hand, outside CI). Twins now lie
+side by side between shields, a net of one set or one side runs on a track
+cut at the middle, every jog and strap crosses its whole band, and the
+switch, cascode, sink and CMFB rows are mirror images. Every P/N and A/B
+pair then matches within 0.32 fF to VSS and 0.01 fF to each clock, except
+foldn, which keeps 4.3 fF more to VDD than foldp: both end strips of the
+input pair are foldn drains. The block grew from 104,055 to 110,802 um2.
+The same chopped reading then read a residual of 0.28 uT, and its
+conversion with CHOP low, the plain zero-field reading, 0.002 mT against
+-0.188 mT before (signoff sim of chopped at tt on each drawing).
+
+**Groups sharing a capacitor channel.** After the new track order, sumn
+still coupled 2.9 fF to topan against 0.8 fF from sump to topap, and FBP
+4.5 fF to botan against 1.05 fF from FBN to botap, because only some Cs1
+and Cf1 groups share their channel with a group of another kind. Every
+channel now has a VSS line down its middle on met2, met3 and met4, in a
+channel 5.0 um wide. Shields 0.5 um wide then added about 40 fF to VSS on
+each summing node and top plate; at 0.3 um, with the top-plate buses 1.35 um
+from their plates, about 14 fF of it was recovered, and OTA1's margin at tt
+stayed at 75.7 degrees.
+
+**met3 spacing in the OTA capacitor band.** Moving the top-plate buses left
+0.25 um between their via stacks and the bottom-plate straps of the CMFB
+band (16 m3.2 markers in KLayout, 128 met3.2 in Magic). The bottom-plate
+buses now run 0.5 um from their plates.
+
+**CMFB sets A and B.** Columns of the OTA's capacitor array with the same
+row parity gave the buses of set B's switched capacitors one row more than
+set A's, and 3.4 fF more to VSS. Adjacent columns now alternate parity.
 
 1.5 Real-number model
 ---------------------
@@ -334,18 +482,63 @@ In CI run 5 the fault check read OTA1's gain as 56.7, 58.3 and 53.2 dB and
 the model's span error as -0.54, -0.51 and -0.62 % at tt, ss_cold and
 ff_hot (bench model_fit on the patched copy).
 
+**The front-end run lowered the reference difference.** The bench decision
+of model_front changed 0.75 us into every phiB phase. Each select is the AND
+of its main phase and Q, so every second transfer moved set A's bottom
+plates from one reference to the other while it ran. Each move drew about
+84 fC from VREFP and returned 79 fC to VREFN through the bench's 100 ohm,
+which lowered the mean reference difference to 21.967 mV at tt, against
+21.981 mV in the channel at +-100 mT. The model scales its reading by that
+mean, so its span error was 0.054 to 0.063 % more negative than the
+transistors' at the three corners, while its reading at +100 mT still
+agreed within 0.05 mT, because its zero-field offset was 0.007 to 0.037 mT
+less negative. The bench decision now reaches Q only while the strobe is
+high, as the comparator's does, and the block run fails if Q changes while
+a main phase is high. The span errors then agree within 0.020 % (section 6
+of the datasheet gives both comparisons with their runs).
+
 **ota_bias needs gmin stepping.** No DC operating point of a deck with
 ota_bias converges by Newton steps alone, whatever the swept source; the
 VBN replica loop with the cascode biases needs gmin stepping. The gain and
 swing of the OTAs are therefore taken from a slow, servoed transient. At tt
 its gain agrees with an AC analysis at 10 Hz to 0.01 %.
 
-1.6 Decimator
--------------
+**No operating point with the redrawn first integrator.** With the drawing
+whose two sides couple alike, the transfer block run (both integrators, the
+comparator and the phase logic from a DC start) failed gmin and source
+stepping, and ngspice fell back to a transient operating point that left
+both OTAs' outputs near 1.1 V, which the block run rejects. The deck sets
+the bias and common-mode nodes to their levels with a nodeset, and the
+operating point converges at once, with the output common modes at 0.600
+and 0.595 V at tt, as with the earlier drawing.
+
+1.6 Decimator and chop sequencer
+--------------------------------
 
 **Icarus 13 and $isunknown.** Inside a task, ``$isunknown`` of a
 concatenation took the wrong branch while its value printed 0. The bench and
 the reset test check each bit with ``!==``.
+
+**The flow lost the clock's waveform.** The first routed run of the channel
+logic reported 7.811 ns of setup slack on the path into the CHOP register,
+which has only the 4 ns while DCLK is low. The stock flow's global route
+creates the only clock again from its period alone, so routing and the final
+report timed the path over 250 ns. The ports are now timed against a virtual
+copy of DCLK with the same waveform, and with two clocks the step leaves both
+alone: 2.915 ns of setup slack on the 4 ns path, 0.210 ns of hold slack and
+no violation (flow/decimator.sh on the final logic).
+
+**Counters freed at different falls.** The sequencer counts bits beside the
+decimator, and an asynchronous release of reset close to a DCLK fall can free
+the two counters at different falls. A count one bit ahead takes the
+previous output as every conversion. The sequencer's count is set again by
+every valid of the decimator. With the bench's count moved one bit ahead
+and one behind by force, the chop bench found 1,556 and 20 failures before
+and none after.
+
+**A keyword as a signal name.** ``large`` is a Verilog strength keyword, and
+a signal of that name stopped Icarus with a syntax error. It is
+``high_field``.
 
 2. Simulation
 =============
@@ -526,6 +719,29 @@ alone on the machine).
    * - 25 to 500
      - settling of the transfer, quiet part
      - 26
+
+**An XSPICE device cut the truncation tolerance.** With any XSPICE device in
+a circuit, ngspice sets trtol to 1 unless the variable xtrtol is set, so the
+first chopped reading, with the channel logic behind d_cosim, ran at a third
+of its normal step. The chopped deck sets xtrtol to 7, the tolerance of
+every other reading, and ngspice reports the override in its log.
+
+**A bridge's output held the step to 0.04 to 0.16 ns.** With CHOP driven
+straight from the dac_bridge, a 6.6 us run took 3,616 time points against
+453, and the step cycled between 0.041, 0.082 and 0.164 ns all through the
+quiet part of each phase. An XSPICE gain block in the bridge's place did the
+same, and so did a bridge fed from a constant, while the input bridges alone
+did not. Behind a unity voltage-controlled source the run took 453 points
+again. The chopped deck drives CHOP from the bridge through that buffer and
+100 ohm, as the chip's logic would through its output stage.
+
+**Cost of the chopped mode's hardware.** The two slot latches with their
+NOR drivers and the two added cascode gate drivers hold 30 transistors that
+are static while CHOP is low. A 46 us channel run at tt took 54.9 CPU-seconds
+against 50.9 before them, means of two runs of each, all four side by
+side, so every reading costs about 8 % more. Writing the matched
+devices with nf instead of m changed the cost by less than the spread of
+repeated runs.
 
 **Loop benches held at 0.02 ns steps.** The time-point pulse of the loop
 benches had four breakpoints every 0.6 ns from 20.6 us, and each one cut
