@@ -68,10 +68,13 @@ signoff: extract cosim
 bench: extract cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# decimator bench on the model's bitstream and reset test, in build/decimator
+# decimator bench on the model's bitstream, the chop sequencer's bench in
+# closed loop with the model, and both reset tests, in build/decimator
 decimator:
 	$(PYTHON) tb/decimator_checks.py bench
 	$(PYTHON) tb/decimator_checks.py reset
+	$(PYTHON) tb/decimator_checks.py chop_bench
+	$(PYTHON) tb/decimator_checks.py chop_reset
 
 # span at the vertices of the ranges and block benches at the crossings,
 # outside CI; writes doc/crossings.rst

@@ -350,6 +350,34 @@ expectation now takes the current's magnitude, and the same fault reads
 10.37 mV against the row's 1 mV (signoff sim of chop_drive at tt on a
 patched copy).
 
+**Unresolved latch wrote both sides of the store.** A reading of
+offset_fold at ss_cold, seed 1, 5 mV (CI run of commit 844567c, run twice
+with the same result) was rejected: the VREFP select of set B left its
+level 23 ns into the phase of bit 379. The comparator's nodes, saved in a
+rerun of that reading, showed y2 at +5.5 mV and both latch outputs held at
+0.83 to 0.88 V for 2.4 ns of the 3.2 ns strobe, their difference
+alternating between 0 and 41 mV from one time point to the next. The steps
+there were 0.2 to 0.5 ns, several times the latch's time constant, and
+Gear's implicit steps damp a regenerative mode that is faster than the step.
+The same reading with breakpoints every 10 ps across that strobe resolved to
+1 within 0.6 ns of the strobe, so the stall was the integration's. What it
+exposed is the design's: at ss_cold the skewed-high buffers switch at
+0.76 V, below the 0.85 V that an unresolved latch holds, so set and clear
+both drove the store, which was left at 0.75 V; DOUT and the selects then
+crept to a level over 50 ns of the next transfer. Each write is now
+qualified by the other side being low, through a low-threshold inverter
+(lvt NMOS, 0.59 to 0.62 V at the three corners, DC runs), so an unresolved
+latch writes nothing and the store keeps the previous decision at a logic
+level, as a late real decision would. The qualifiers switch while the
+latch regenerates, so both carry the same loads; the first version, without
+the two dummies, decided -1 mV as a 1 at ff_hot. comparator_decision over
+the 16 corners of the crossing, tt, ss_cold and ff_hot (signoff sim of the
+crossing configuration, schematic) gave no wrong decision and decision times
+of 1.04 to 2.28 ns, each inside that corner's strobe of 1.58 to 4.49 ns
+(phase_timing, same run). At the two corners of the crossing tables the
+decision takes 1.37 ns (ss, 1.98 V, cold) and 1.68 ns (ff, 1.62 V, hot),
+against 1.01 and 1.34 ns before.
+
 1.4 First integrator layout
 ---------------------------
 
@@ -451,7 +479,8 @@ bench fails on any text on stderr.
 **An integrator output that alternates by phase.** In the block runs of the
 extracted first integrator, y1 at the end of each phase sits about 1.1 mV
 higher after set A's transfers than after set B's, with no net drift
-(front-end run at tt), so a single transfer seems 1.3 mV off at a 22 mV
+(front-end run at tt, with the first drawing of the integrator; not
+measured again on the redrawn one), so a single transfer seems 1.3 mV off at a 22 mV
 step. It is a level that depends on which set's Cs1 hangs
 on the summing node, not a charge, so the loop integrates none of it; the
 model leaves it out.
