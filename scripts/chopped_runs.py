@@ -29,7 +29,8 @@ SPAN_AGREEMENT_PCT = 0.05
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 FAILURE = re.compile(r"invalid reading|^\s*error\b|traceback", re.IGNORECASE)
-FOLDER = re.compile(r"^(?P<corner>tt|ss_cold|ff_hot)(?P<settings>(?:_[a-z]+_[-0-9.m]+)*)(?:_sample_(?P<seed>\d+))?$")
+FOLDER = re.compile(r"^(?P<corner>tt|ss_cold|ff_hot)(?P<settings>(?:_(?!sample_)[a-z]+_[-0-9.m]+)*)"
+                    r"(?:_sample_(?P<seed>\d+))?$")
 
 
 # ----------------------------------------------------------------------------
@@ -68,13 +69,23 @@ def collect(group):
     if not base.is_dir():
         return runs
     for folder in sorted(base.iterdir()):
-        match = FOLDER.match(folder.name)
-        if not match:
-            continue
-        settings = dict(re.findall(r"_([a-z]+)_([-0-9.m]+)", match.group("settings")))
-        runs[(match.group("corner"), settings.get("offset"), settings.get("field"), int(match.group("seed") or 0))] = \
-            figures_of(folder)
+        key = run_key(folder.name)
+        if key:
+            runs[key] = figures_of(folder)
     return runs
+
+
+def run_key(name):
+    """(corner, offset, field, seed) of a run folder's name, seed 0 without
+    mismatch; a field as "100" or "-100" however signoff wrote it."""
+    match = FOLDER.match(name)
+    if not match:
+        return None
+    settings = dict(re.findall(r"_([a-z]+)_([-0-9.m]+)", match.group("settings")))
+    field = settings.get("field")
+    if field is not None:
+        field = f"{float(field):g}"
+    return match.group("corner"), settings.get("offset"), field, int(match.group("seed") or 0)
 
 
 # ----------------------------------------------------------------------------
