@@ -46,8 +46,9 @@ unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration, whole; a failed one does not stop the others. The
-# drawn block's configuration runs beside the channel's rather than after its
-# readings, and its log is printed when both have ended.
+# drawn block's configuration and the chopped mode's, whose chopped reading is
+# one serial run of about two readings, run beside the channel's rather than
+# after its readings, and their logs are printed when all have ended.
 OTHERS := $(filter-out $(CONFIG),$(CONFIGS))
 
 signoff: extract cosim
