@@ -186,6 +186,94 @@ device and reference are therefore 1 um long at the same W/L, which leaves
 0.233 V across the mirror at ss_cold (0.250 V before) and cuts the term by
 about 40 %.
 
+**The measured fold follows the orientation currents.** offset_fold prints
+the mean plate current of each orientation over the settled part of its
+phases, their difference, and the zero shift (IB - IA) Voff / (2 S I) that
+the difference predicts at 5 mV, beside the measured shift. The table gives
+them for the nine samples of run 8 of .ci/run (commit 79fe273), in mA, % and
+mT, from the record without plate offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - IA (mA)
+     - IB (mA)
+     - IA - IB (%)
+     - Predicted shift (mT)
+     - Measured shift (mT)
+   * - tt
+     - 1
+     - 1.03610
+     - 1.03547
+     - 0.061
+     - -0.0139
+     - -0.0167
+   * - tt
+     - 2
+     - 1.04174
+     - 1.04176
+     - -0.002
+     - +0.0006
+     - +0.0013
+   * - tt
+     - 3
+     - 1.03439
+     - 1.03434
+     - 0.005
+     - -0.0011
+     - -0.0003
+   * - ss_cold
+     - 1
+     - 1.02320
+     - 1.02225
+     - 0.093
+     - -0.0211
+     - -0.0224
+   * - ss_cold
+     - 2
+     - 1.03075
+     - 1.03079
+     - -0.004
+     - +0.0008
+     - +0.0020
+   * - ss_cold
+     - 3
+     - 1.02151
+     - 1.02144
+     - 0.008
+     - -0.0017
+     - +0.0025
+   * - ff_hot
+     - 1
+     - 1.08253
+     - 1.08220
+     - 0.031
+     - -0.0070
+     - -0.0063
+   * - ff_hot
+     - 2
+     - 1.08627
+     - 1.08644
+     - -0.015
+     - +0.0034
+     - -0.0001
+   * - ff_hot
+     - 3
+     - 1.08079
+     - 1.08091
+     - -0.011
+     - +0.0024
+     - +0.0042
+
+The measured shift has the predicted sign wherever the prediction exceeds
+0.005 mT, and lies within 0.0042 mT of it at every sample, so the
+orientation currents carry the fold and the other terms (the set A/B gain
+of Cs1, the DAC charge) add at most a few uT. The worst shifts, 0.017,
+0.022 and 0.006 mT at tt, ss_cold and ff_hot, are a tenth of the 0.25 mT
+limit or less.
+
 **No second state of the plate drive.** Static operating points of the
 drive in orientation A alone, at tt over seeds 1 to 6, gave 1.014 to
 1.118 mA with the netlists as they were written before (m = 20) and 1.024
@@ -485,12 +573,28 @@ step. It is a level that depends on which set's Cs1 hangs
 on the summing node, not a charge, so the loop integrates none of it; the
 model leaves it out.
 
-**The offset fold is far below the plan's estimate.** The model's zero shift
-for a set A/B gain mismatch d is about d/2 times 3.7 mV (model sweeps), not
-d/2 times 27 mV: y1 takes up most of the offset's tone at half the sample
-rate, which leaves the bitstream's content there at 0.02 to 0.04 of full
-scale. The transistor zero shifts of offset_fold therefore do not come from
-the capacitor match, which the model has no other way to carry.
+**The model's offset fold depends on the loop's operating point.** With
+the front end's offset at -22.7 uV (the first drawing of the integrator),
+the model's zero shift for a set A/B gain mismatch d was about d/2 times
+3.7 mV, not the plan's d/2 times 27 mV: y1 took up most of the offset's tone
+at half the sample rate. With the redrawn integrator the front-end offset is
+-0.09 uV at tt, and the same sweep gives -0.028, -0.063, -0.124 and
+-0.316 mT at 0.05, 0.1, 0.2 and 0.5 % and -0.071 mT at 1 % (make sweeps,
+commit bd6cdc4's model parameters at tt), about d/2 times 14 mV up to 0.5 %.
+The same parameters with the front-end offset set to -22.7, 0 and +22.7 uV
+gave -0.013, -0.063 and -0.033 mT at 0.1 % and +0.097, -0.301 and -0.535 mT
+at 0.5 % (runs of the model outside the project's commands), so the fold
+follows the loop's idle pattern near zero input, whose content at half the
+sample rate the set mismatch turns into a DC term through the DAC charge as
+well as the plate's. In the transistors the kit draws every 11 um MIM unit of Cs1
+on its own, about 0.25 % sigma a unit, so the gains of the two sets, 16
+units a side each, differ by about 0.064 % sigma. Yet the zero shifts of
+offset_fold at the nine samples of run 8 of .ci/run follow the orientation
+currents' prediction within 0.0042 mT (section 1.1), where the model's sweep
+gives 0.03 to 0.06 mT for a set mismatch of that size. Either these seeds
+drew little set mismatch or the transistor loop folds it far less than the
+model; the set gains of each seed were not measured, so which is not known,
+and the model's figure stands as an upper estimate of that term.
 
 **y2 runs higher in the transistors than in the model.** At +150 mT with
 5 mV of plate offset at ss_cold, the channel's y2 peaked at 0.141 V
@@ -793,6 +897,22 @@ extracted first integrator, so the row did not move. The fault now changes
 the sinks in the layout script too, so LVS still matches, and ota1_noise
 reads 6.92 uV rms with it (signoff sim at tt on the patched copy).
 
+**The chopped reading started last.** The channel's configuration listed
+the chopped bench first, but signoff starts a configuration's benches in
+the order of its rows, the locked rows first, so in run 8 of .ci/run the
+chopped reading, one serial run of about two readings, started 114
+minutes into the run, after every other channel reading had started, and
+ran alone for the last 10 of its 20 minutes. The chopped mode's rows, its two benches and its
+planted fault are now a configuration of their own, signoff/hall_chopped.toml,
+which make signoff starts beside the channel's.
+
+**Planted faults that no longer applied.** Three patches were written
+against earlier netlists and layout script (the slot select before the
+slot latches, the OTA's sinks and cascodes before the redrawn first
+integrator), so signoff's faults check failed at the patch in the landing
+run of commit bd6cdc4. They were redrawn against the present files, each
+still changing schematic and layout alike where the block is drawn.
+
 **Reset never asserted in Icarus.** A reset declared with an initial value
 of 0 produces no falling edge, so the asynchronous reset never fired and the
 outputs stayed unknown. The decimator harness starts reset at 1 and pulses
@@ -827,7 +947,18 @@ the spec check. The row ota1_gain now reads the model's block runs alone
 configuration runs beside the channel's. Each run of .ci/run still holds
 39 readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3), and
 each reading holds about 7.5e4 time points, so a run takes well over an hour
-here; the README gives the time of each CI run.
+here; the README gives the time of each CI run. Run 8 took 156 minutes,
+with readings at 1,016 to 1,496 CPU-seconds, while the landing run of the
+commit before it, with the same readings, took 45.6 minutes, so the machine
+alone moves the time about threefold. The cascode fault's model bench still
+reruns the block runs and the model at every corner after the spec check,
+22 minutes of run 8's tail.
+
+**Chopped goal.** The chopped residual at 1 mV of plate offset, mean in
+magnitude plus three sigma, misses the 10 uT goal at tt and ss_cold
+(datasheet, section 9). Without mismatch it is larger at 1 mV than at
+5 mV, so a term that does not scale with the plate offset sets it; that
+term was not separated from the fold.
 
 4. Crossing runs
 ================

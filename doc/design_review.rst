@@ -6,7 +6,7 @@ The channel plan was reviewed before design work by reviewers who had only
 the specification and the plan. Each finding below held for the plan. The
 table gives its failing case, its severity, the fix and the test or run that
 covers it here, with the present result. Results come from run 3 of .ci/run
-unless a row names another run, and run 5 (README, section 5) repeated
+unless a row names another run, and run 5 (README, section 6) repeated
 every figure of run 3.
 
 1. Findings on the plan
@@ -313,3 +313,183 @@ The last table holds faults met while mending the findings above.
      - span at the three corners against reltol = 1e-4, trtol = 3 and a
        5 ns step, outside CI
      - missed by up to 0.007 mT; kept in the pending list
+
+6. Findings of the review of the second landing
+===============================================
+
+The channel with the whole specification built was reviewed by reading its
+netlists, benches, layout script and extraction, and by runs outside the
+project. The table gives its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Present result
+   * - M1
+     - offset_fold measured the plate drive's orientation-current mismatch
+       drawn about 4.5 times too wide: the cascodes were 20 copies by the
+       instance multiplier, which the kit draws as one 20 um unit (4.1 mV of
+       threshold sigma against 0.92 mV for the 400 um device).
+     - serious
+     - Every matched device is one device of nf fingers with its whole
+       width, so the kit draws it at its area. offset_fold prints each
+       orientation's current, their difference and the zero shift that it
+       predicts. The fold budget takes the drive's output resistance, which
+       a mirror of L = 1 um raises to 24 to 41 kohm. The model takes the
+       four orientation currents from a block run.
+     - offset_fold at every corner with three seeds; offset_sigma; tests of
+       the fold prediction; the model's block run model_drive
+     - Closed. Run 8 of .ci/run (commit 79fe273): offset_fold's nine samples
+       had orientation-current differences of -0.015 to 0.093 %, each
+       measured zero shift within 0.0042 mT of the one its difference
+       predicts, and worst shifts of 0.017, 0.022 and 0.006 mT at tt,
+       ss_cold and ff_hot against 0.25 (0.098, 0.141 and 0.081 in run 5);
+       offset_sigma read 0.276 mV sigma over six seeds (0.533 in run 5).
+       No transient shows a second state of the drive: every orientation
+       current printed in run 8 lies between 1.009 and 1.087 mA (design
+       notes, section 1.1). The fold prediction's tests pass in make unit.
+   * - M2
+     - The first integrator's two sides couple differently to the clocks,
+       the supply and the feedback nets (sumn 2.74 fF to PHIAE against
+       0.28 fF on sump, and others).
+     - moderate
+     - The first integrator is redrawn with its two sides and its two sets
+       alike: twin tracks side by side between shields, and mirror-image
+       switch, cascode, sink and CMFB rows.
+     - the extraction's coupling pairs printed side by side
+       (layout/coupling_pairs.py, with tests); the chopped zero-field
+       reading at tt in CI
+     - Closed for the first integrator: every P/N and A/B pair of its
+       extraction lies within 0.32 fF to VSS and 0.01 fF to the clocks,
+       except foldn, 4.3 fF more to VDD than foldp at the input pair's end
+       strips. The chopped zero-field reading at tt with 5 mV and no
+       mismatch read 23.6 uT with the first drawing and 0.93 uT with the
+       schematic integrator (signoff sim of the chopped bench, before the
+       comparator's store was changed), and 0.28 uT with the redrawn one
+       (make chopped, doc/chopped.rst). The area grew from 104,055 to 110,802 um2. Open
+       for the blocks drawn next: the second integrator, the comparator,
+       the spin switch and the plate bias are still schematics (pending
+       list).
+   * - M3
+     - model_agreement at +100 mT held because the model's offset and span
+       errors cancelled.
+     - moderate
+     - The model is compared with the transistors on span and zero-field
+       offset at each corner. The span differed by 0.054 to 0.063 %,
+       because the front-end block run changed its bench decision within a
+       transfer and lowered the mean reference difference by 16 uV. Its
+       decision now changes only in the gap.
+     - the datasheet's comparison table (section 6) from runs outside CI;
+       the block run fails on a decision change within a transfer
+     - Met in run 8 of .ci/run: the model's span error differs from the
+       transistors' by 0.014, 0.011 and 0.018 % at tt, ss_cold and ff_hot,
+       and its offset, the half sum of the +100 and -100 mT readings, by
+       0.004, 0.001 and 0.003 mT (datasheet, section 6). Both are within
+       0.05, so no parameter was sought.
+   * - M4
+     - Spinning removes the plate's offset but not the channel's own, about
+       4.7 mT sigma over seeds and -0.2 to -0.8 mT without mismatch.
+     - serious
+     - A chopped mode: CHOP reverses the plate current between two
+       conversions through four orientations, and the channel logic takes
+       half their difference.
+     - chopped (a chopped zero-field reading at tt in CI), chop_drive,
+       chop_bench and chop_reset in CI; make chopped over seeds and corners
+     - Built and run. In run 8 of .ci/run the chopped zero-field reading at tt
+       with 5 mV of plate offset read 0.28 uT, and chop_drive, chop_bench
+       and chop_reset passed. make chopped (commit 8cf791b): the plain
+       offset of 1.81 mT mean, 2.44 mT sigma at tt falls to a chopped
+       residual of 11.80 uT mean plus three sigma at 1 mV (10.86 at ss_cold,
+       5.88 at ff_hot), so the 10 uT goal is missed at tt and ss_cold
+       (pending list).
+   * - M5
+     - A reading cost 828 CPU-seconds from a fresh clone and CI took
+       93.6 minutes, so a reading more in CI risked the landing.
+     - moderate
+     - The chopped reading runs first in CI. Its deck keeps the channel's
+       own truncation tolerance (xtrtol) and buffers the bridge's output,
+       which alone had cost ten times the time points.
+     - the CPU time of a reading and of a chopped reading and the CI time in
+       the README
+     - Open. Run 8 of .ci/run (commit 79fe273) took 156 minutes on a
+       machine where a reading cost 1,016 to 1,496 CPU-seconds with every
+       core busy, against the project's 100; the landing run of commit
+       bd6cdc4, with the same readings, took 45.6 minutes. The chopped
+       reading cost 1,207 CPU-seconds, about one reading, but started 114
+       minutes into run 8, after the locked rows' readings; its rows now run
+       in a configuration of their own beside the channel's (README,
+       section 6). Pending rows reading_time and ci_time.
+
+7. Findings of the review of the chopped-mode plan
+==================================================
+
+The chopped mode was reviewed before it was built. The table gives its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Present result
+   * - C1
+     - A dead chop also reads a small residual, so a residual row alone
+       passes on a broken CHOP path.
+     - serious
+     - The chopped reading and chop_drive check that each set's bottom
+       plates follow their sense terminals and that the offset each set
+       samples reverses between the CHOP states; the planted fault holds
+       slot B at orientation B.
+     - chop_drive_follow and chop_drive_reversal at every corner; the
+       chopped reading's checks; the fault chop_slot_stuck
+     - Met in run 8 of .ci/run: each set's bottom plates followed their sense
+       terminals within 0.0006 mV, and the sampled offset reversed between
+       the CHOP states within 0.0007 mV, at every corner. The fault
+       chop_slot_stuck was caught by chop_drive_reversal: with it the sampled
+       offset missed that of the orientation by 10.09 to 10.73 mV at the
+       three corners (signoff run of the chopped mode's configuration alone, on
+       the files of commit 0f160c1, SIGNOFF PASS).
+   * - C2
+     - A goal of 5 uT cannot hold the fold of the four orientation currents
+       that chopping keeps.
+     - serious
+     - A residual budget whose terms scale with the plate offset; the goal
+       is 10 uT, mean plus three sigma, at 1 mV of plate offset, with 5 mV
+       reported beside it.
+     - make chopped over six seeds at tt and three at ss_cold and ff_hot
+     - Goal missed at tt and ss_cold, met at ff_hot: the residual at 1 mV,
+       mean plus three sigma, is 11.80 uT at tt (6 seeds), 10.86 uT at
+       ss_cold and 5.88 uT at ff_hot (3 seeds each), against 10 uT (make
+       chopped, doc/chopped.rst). It does not scale with the plate offset:
+       without mismatch it reads 6.60 uT at 1 mV and 0.28 uT at 5 mV, so a
+       term of a few uT from the two conversions themselves sets it. The
+       row chopped_goal of the pending list holds it.
+   * - C3
+     - The sense common mode moves by the plate offset between the CHOP
+       states, which the Cs1 p/n match turns into a residual.
+     - moderate
+     - A term of the residual budget; the seeds include the Cs1 match.
+     - make chopped at 5 mV
+     - At 5 mV the chopped residual's sigma is 7.41, 6.58 and 4.14 uT at
+       tt, ss_cold and ff_hot (make chopped), inside the plan's 9 to 15 uT.
+   * - C4
+     - One CHOP taken at a phase boundary would turn both drive slots off
+       before either turned on.
+     - moderate
+     - Each slot takes CHOP only while it is off, through a latch held as
+       charge.
+     - chop_drive prints the plate current and PMIR through a CHOP change
+       beside those of an ordinary handover
+     - In chop_drive at tt the plate current's least value through a CHOP
+       change was 0.835 mA, against 0.842 mA at an ordinary handover, and
+       PMIR stayed below its ordinary peak (design notes, section 1.3).
