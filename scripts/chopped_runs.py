@@ -4,13 +4,15 @@
 # ============================================================================
 
 import argparse
-import datetime
 import os
 import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossings import FIGURE, rst_table, run_stamp  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/chopped.toml"
@@ -27,7 +29,6 @@ OFFSETS = ["1m", "5m"]
 GOAL_UT = 10.0
 SPAN_AGREEMENT_PCT = 0.05
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 FAILURE = re.compile(r"invalid reading|^\s*error\b|traceback", re.IGNORECASE)
 FOLDER = re.compile(r"^(?P<corner>tt|ss_cold|ff_hot)(?P<settings>(?:_(?!sample_)[a-z]+_[-0-9.m]+)*)"
                     r"(?:_sample_(?P<seed>\d+))?$")
@@ -91,13 +92,6 @@ def run_key(name):
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
-
-
 def summary_rows(runs):
     rows = []
     for corner in CORNERS:
@@ -166,20 +160,10 @@ def main(argv=None):
                         help="write the tables from the run folders of an earlier run")
     arguments = parser.parse_args(argv)
 
-    stamp_file = OUT / "stamp.txt"
-    if arguments.tables_only:
-        if not stamp_file.exists():
-            print(f"no {stamp_file}: the run folders hold no chopped run", file=sys.stderr)
-            return 1
-        stamp = stamp_file.read_text().strip()
-    else:
-        revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                  capture_output=True, text=True).stdout.strip() or "unknown"
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
-        stamp = f"{revision}{' with uncommitted changes' if dirty else ''}, {datetime.date.today():%Y-%m-%d}"
-        OUT.mkdir(parents=True, exist_ok=True)
-        stamp_file.write_text(stamp + "\n")
+    stamp = run_stamp(OUT, arguments.tables_only, "chopped")
+    if stamp is None:
+        return 1
+    if not arguments.tables_only:
         for group in GROUPS:
             simulate(group, arguments.cores)
 
