@@ -14,11 +14,15 @@ OTA1_LOOP        := build/signoff/hall_channel.sim.ota1_loop/spec/ota1_loop/tt/l
 COSIM    := build/cosim/chop_cosim.vvp
 LOGIC    := rtl/sinc3_decimator.sv rtl/chop_sequencer.sv rtl/hall_logic.sv
 
-.PHONY: reading layout extract cosim test unit signoff bench decimator crossings overload chopped sweeps plots clean
+.PHONY: setup reading layout extract cosim test unit signoff bench decimator crossings overload chopped sweeps plots clean
 
 # one channel reading at +100 mT at the typical corner
 reading: extract
 	$(SIGNOFF) sim $(CONFIG) reading --corner $(CORNER)
+
+# the Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest klayout
 
 # drawn first integrator: build/gds/integrator1.gds
 layout:

@@ -117,6 +117,7 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 | Command | What it does |
 |---|---|
+| `make setup` | first, on a new machine: installs the Python packages that the scripts and tests import (NumPy, pytest and KLayout's Python module) |
 | `make` | one channel reading at +100 mT at the typical corner, with its figures |
 | `make bench BENCH=span CORNER=ss_cold` | one bench at one corner |
 | `make layout` | draws the first integrator into build/gds/integrator1.gds |
