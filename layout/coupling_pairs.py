@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 # ============================================================================
-# coupling_pairs.py  matching nets of the first integrator's extraction
+# coupling_pairs.py  matching nets of a drawn block's extraction
 # ============================================================================
 """Print the capacitances of matching nets of an extraction side by side.
 
 Each net of a pair is compared on its capacitance to every other net with
 its twin's capacitance to that net's own mirror image, so sump to FBN
 stands beside sumn to FBP, and topap to PHIA beside topbp to PHIB. Nets
-without a twin (supplies, references, biases) are their own mirror.
+without a twin (supplies, references, biases) are their own mirror. The
+pairs are the first integrator's unless --block names another block.
 """
 
 import argparse
@@ -35,6 +36,11 @@ SETS = [("topap", "topbp"), ("topan", "topbn"), ("botap", "botbp"), ("botan", "b
         ("xota_al_p", "xota_bl_p"), ("xota_ar_p", "xota_br_p"),
         ("xota_al_n", "xota_bl_n"), ("xota_ar_n", "xota_br_n")]
 GROUPS = {"P/N": SIDES, "A/B": SETS}
+
+# the comparator's latch, its input pair and the twin qualifier stages
+COMPARATOR_SIDES = [("outp", "outn"), ("dp", "dn"), ("INP", "INN"), ("outp_lo", "outn_lo"),
+                    ("outp_lob", "outn_lob"), ("set_b", "outn_b")]
+BLOCKS = {"integrator1": GROUPS, "comparator": {"P/N": COMPARATOR_SIDES}}
 SUPPLIES = ["VSS", "VDD"]
 
 
@@ -75,10 +81,10 @@ def read(lines):
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
-def rows(coupling, pair, group):
+def rows(coupling, pair, group, groups=GROUPS):
     """(other net, its mirror, C first, C second) for every net either touches."""
     mirror = {}
-    for one, other in GROUPS[group]:
+    for one, other in groups[group]:
         mirror[one], mirror[other] = other, one
     first, second = pair
     others = set()
@@ -104,12 +110,12 @@ def limit(row, bound, percent):
     return max(bound, percent / 100 * max(abs(row[2]), abs(row[3])))
 
 
-def tables(coupling, bound=None, percent=0.0, only=None):
+def tables(coupling, bound=None, percent=0.0, only=None, groups=GROUPS):
     """Pair tables as (group, pair, rows), rows beyond the bound only if one is given."""
     result = []
-    for group, pairs in GROUPS.items():
+    for group, pairs in groups.items():
         for pair in pairs:
-            found = rows(coupling, pair, group)
+            found = rows(coupling, pair, group, groups)
             if only:
                 found = [row for row in found if row[0] in only or row[1] in only]
             if bound is not None:
@@ -136,7 +142,7 @@ def name(row):
     return row[0] if row[0] == row[1] else f"{row[0]} / {row[1]}"
 
 
-def report(found, bound=None, percent=0.0):
+def report(found, bound=None, percent=0.0, groups=GROUPS):
     lines = []
     for group, pair, table in found:
         if not table:
@@ -148,7 +154,7 @@ def report(found, bound=None, percent=0.0):
                 continue
             lines.append(f"  {name(row):<28}{row[2]:12.2f}{row[3]:12.2f}{row[3] - row[2]:12.2f}")
         lines.append("")
-    for group in GROUPS:
+    for group in groups:
         found_group = [entry for entry in found if entry[0] == group]
         pick = worst(found_group, bound or 0.0, percent)
         if pick is None:
@@ -169,16 +175,19 @@ def main(argv=None):
     parser.add_argument("--bound", type=float, help="print only rows whose difference exceeds this many fF")
     parser.add_argument("--percent", type=float, default=0.0, help="or this percentage of the larger value, if larger")
     parser.add_argument("--to", nargs="+", metavar="NET", help="rows of these nets only")
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="integrator1", help="whose pairs to compare")
     arguments = parser.parse_args(argv)
+    groups = BLOCKS[arguments.block]
     try:
         coupling, nets = read(Path(arguments.netlist).read_text().splitlines())
-        missing = sorted({net for pairs in GROUPS.values() for pair in pairs for net in pair} - nets)
+        missing = sorted({net for pairs in groups.values() for pair in pairs for net in pair} - nets)
         if missing:
             raise NetlistError("no net " + ", ".join(missing))
     except (OSError, UnicodeDecodeError, NetlistError) as error:
         print(f"coupling_pairs: {error}", file=sys.stderr)
         return 1
-    print(report(tables(coupling, arguments.bound, arguments.percent, arguments.to), arguments.bound, arguments.percent))
+    found = tables(coupling, arguments.bound, arguments.percent, arguments.to, groups)
+    print(report(found, arguments.bound, arguments.percent, groups))
     return 0
 
 

@@ -138,3 +138,18 @@ def test_unreadable_files_fail(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     assert run_cli(empty).returncode == 1
+
+
+def test_comparator_pairs(tmp_path):
+    nets = sorted({net for pair in coupling_pairs.COMPARATOR_SIDES for net in pair})
+    body = ["* comparator case", ".subckt comparator VDD VSS", "C0 outp VSS 10f", "C1 outn VSS 10.4f",
+            "C2 outp_lo outp_lob 0.36f", "C3 outn_lo outn_lob 0.30f"]
+    body += [f"C{net} {net} VSS 0" for net in nets] + [".ends comparator"]
+    path = tmp_path / "comparator.spice"
+    path.write_text("\n".join(body) + "\n")
+    result = run_cli(path, "--block", "comparator")
+    assert result.returncode == 0, result.stderr
+    assert "P/N  outp / outn" in result.stdout and "A/B" not in result.stdout
+    assert "worst P/N: outp / outn to VSS, 10.00 against 10.40 fF" in result.stdout
+    # the first integrator's nets are not asked for
+    assert run_cli(path).returncode == 1
