@@ -24,7 +24,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SWEEPS = ROOT / "build" / "sweeps"
 LOOP = ROOT / "build" / "signoff" / "hall_channel.sim.ota1_loop" / "spec" / "ota1_loop" / "tt"
-GDS = ROOT / "build" / "gds" / "integrator1.gds"
+BLOCKS = ["integrator1", "spin_switch", "plate_bias", "comparator"]
+GDS = [ROOT / "build" / "gds" / f"{block}.gds" for block in BLOCKS]
 OUT = ROOT / "doc" / "plots"
 
 SIZE = (6.0, 4.0)
@@ -229,9 +230,9 @@ def layout_image(gds):
     view.timer()
     height = LAYOUT_PIXELS
     width = max(200, int(height * box.width() / box.height()))
-    path = OUT / "integrator1_layout.png"
+    path = OUT / f"{gds.stem}_layout.png"
     view.save_image(str(path), width, height)
-    print(f"integrator1_um = {box.width():.1f} x {box.height():.1f}")
+    print(f"{gds.stem}_um = {box.width():.1f} x {box.height():.1f}")
     return check_size(path)
 
 
@@ -241,13 +242,13 @@ PLOTS = ["transfer", "resolution", "spectrum", "ota1_loop", "layout"]
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots in doc/plots.")
     parser.add_argument("--loop", default=str(LOOP), help="folder of the ota1_loop run at tt")
-    parser.add_argument("--gds", default=str(GDS), help="layout of the first integrator")
+    parser.add_argument("--gds", nargs="+", default=[str(gds) for gds in GDS], help="layouts of the drawn blocks")
     parser.add_argument("--only", nargs="+", choices=PLOTS, help="draw these plots alone")
     arguments = parser.parse_args(argv)
 
     OUT.mkdir(parents=True, exist_ok=True)
     makers = {"transfer": transfer, "resolution": resolution, "spectrum": spectrum,
-              "ota1_loop": lambda: ota1_loop(arguments.loop), "layout": lambda: layout_image(arguments.gds)}
+              "ota1_loop": lambda: ota1_loop(arguments.loop), "layout": lambda: [layout_image(gds) for gds in arguments.gds]}
     try:
         for name in arguments.only or PLOTS:
             makers[name]()
