@@ -353,8 +353,30 @@ from 40 us on, and y2 at 0.362 V while the loop leaves its start-up at
 outside CI, commit dd87272).
 
 
-5. First integrator layout
-==========================
+5. Layout
+=========
+
+Four of the channel's blocks are drawn, each by a short klayout.db script
+in ``layout/`` over one module of kit primitives (``layout/kit.py``). Each
+has a configuration of its own that checks DRC in the kit's KLayout deck
+and Magic's full rules, LVS in Magic and netgen, and one row on the
+extracted block alone at the three locked corners. The channel benches use
+the first integrator's extraction; the other three blocks run there as
+schematics with estimated wire loads (section 5.5). The table gives each
+block's area and result in run 10 of .ci/run (commit 1fc11d4).
+
+=================  ==========  =========  ===============================  ===========
+Block              Area (um2)  DRC, LVS   Row                              Result
+=================  ==========  =========  ===============================  ===========
+First integrator   110,802     clean      OTA1 phase margin, at least 60   met
+Spin switch        8,919       clean      orientation current spread       met
+Plate bias         6,123       clean      drive output resistance          met
+Comparator         3,957       clean      decision at 1 mV in 5 ns         missed at
+                                                                           ss_cold
+=================  ==========  =========  ===============================  ===========
+
+5.1 First integrator
+--------------------
 
 The first integrator is drawn by ``layout/integrator1.py`` with klayout.db.
 Cs1 of both sets and Cf1 lie in one interleaved common-centroid array of MIM
@@ -366,6 +388,85 @@ two sides and its two sets are drawn alike: twin tracks side by side
 between shields, and mirror-image switch, cascode, sink and CMFB rows.
 
 .. image:: plots/integrator1_layout.png
+
+5.2 Spin switch
+---------------
+
+The four switched cascodes are one lvt diffusion of 40 two-finger units
+with two shorted dummy fingers at each end, and the four drive-low switches
+one diffusion of 16 units with dummies. The unit orders give every terminal
+the same centroid and put every two terminals side by side equally often.
+Each of H1 to H4 has one met2 track of the same length in each band between
+two supply tracks, and the four gate drivers are identical copies. The
+block covers 8,919 um2 (127 um by 70 um). Its row holds the largest
+difference between the four orientations' plate currents, over their mean,
+with the extracted switch driven by the schematic plate bias and loaded by
+the bench plate, each orientation held static, over three mismatch seeds.
+The table gives the run 10 figures.
+
+=========  ===================  ==========================  =======
+Corner     Plate current (mA)   Spread, seeds 1 to 3 (%)    Limit
+=========  ===================  ==========================  =======
+tt         1.035 to 1.042       0.063, 0.026, 0.037         0.5 %
+ss_cold    1.021 to 1.031       0.096, 0.038, 0.056         0.5 %
+ff_hot     1.081 to 1.086       0.063, 0.015, 0.047         0.5 %
+=========  ===================  ==========================  =======
+
+From the extraction, H1 to H4 carry 121.31 to 121.36 fF in all, and each
+terminal's capacitance to every other net lies within 0.02 fF of its
+turned twin's (``layout/coupling_rings.py``). The drive and cascode-gate
+nets of orientation B and D carry about 1 fF more to the supplies, since
+terminal 4 holds both ends of each array.
+
+.. image:: plots/spin_switch_layout.png
+
+5.3 Plate bias
+--------------
+
+The mirror's reference, output and tap fingers (20 um by 1 um, lvt) are
+interdigitated in one row with a common centroid, with two dummy fingers
+and one reference-cascode finger at each end, and the four decoupling MIM
+units stand beside the cascode bias. The block covers 6,123 um2 (189 um by
+32 um). Its row holds the output resistance at the driven terminal, with
+the extracted plate bias loaded by the schematic spin switch and the bench
+plate, in each orientation. The table gives the run 10 figures; the four
+orientations read alike, since the schematic switch carries no mismatch.
+
+=========  ====================  ==================  ==================  =========
+Corner     Output resistance     Plate current (mA)  Mirror Vsd (V)      Limit
+           (kohm)
+=========  ====================  ==================  ==================  =========
+tt         37.0                  1.024               0.293               18 kohm
+ss_cold    26.2                  1.009               0.233               18 kohm
+ff_hot     39.8                  1.073               0.342               18 kohm
+=========  ====================  ==================  ==================  =========
+
+.. image:: plots/plate_bias_layout.png
+
+5.4 Comparator
+--------------
+
+The input pair and both latch pairs are cross quads, and the two halves are
+mirror images with supply shields between twin tracks, so outp and outn
+couple 22.91 and 22.98 fF in all, dp and dn 9.86 and 9.87 fF
+(``layout/coupling_pairs.py --block comparator``). The block covers
+3,957 um2 (55 um by 72 um). Its row holds the time from the strobe to a
+full decision at 1 mV of either sign, with the select drivers and DOUT
+inverter that Q and QB drive as load. It decides in 3.53, 5.29 and 2.53 ns
+at tt, ss_cold and ff_hot (run 10) against 5 ns, with no wrong decision;
+the schematic decides in 1.49 ns at tt. The miss at ss_cold stays in the
+pending list, and the drawing is not used in the channel, whose strobe
+lasts about 3.2 ns at ss_cold.
+
+.. image:: plots/comparator_layout.png
+
+5.5 Blocks not yet drawn or not in the channel
+----------------------------------------------
+
+The second integrator, the OTA bias and the phase logic are not drawn. The
+channel benches do not yet use the extractions of the spin switch, the
+plate bias and the comparator, so their figures in section 4 come from the
+schematics of those blocks with estimated wire loads.
 
 6. Real-number model
 ====================

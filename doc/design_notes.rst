@@ -673,6 +673,60 @@ and none after.
 a signal of that name stopped Icarus with a syntax error. It is
 ``high_field``.
 
+1.7 Spin switch, plate bias and comparator layouts
+--------------------------------------------------
+
+**Mirrored unit order left one pair of terminals apart.** The four switched
+cascodes are one diffusion of 40 two-finger units, and the drive-low
+switches one of 16. An order mirrored about the middle (1234...4321) gives
+every terminal the same centroid but puts H4 beside H1 8 times against 10
+for the other pairs, and the cascode gates coupled 7.82 against 9.11 fF. The
+orders drawn (4211324134233432413214142312231421213434 for the cascodes,
+4231241133432214 for the switches) keep the centroids and put every two
+terminals side by side equally often; the cascode gates now couple 6.57 to
+6.60 fF. Terminal 4 holds both ends of each array, so DRVB and gated carry
+about 1 fF more to VSS and VDD than their twins; that moves edges only, not
+the static currents. The end dummies of the cascode diffusion share a PMIR
+strip with the first unit, so they are a device LVS keeps, written into the
+schematic as Xcasdummy, held off with its gate at VDD.
+
+**The reference drain of the plate mirror couples more per finger.** refc
+reaches the cascode fingers at both ends of the row for a tenth of the
+fingers, so it carries 68.9 fF against 26.8 fF, a tenth of PMIR's. Swapping
+the two tracks only moved the excess from IBP to VDD. It sets the
+reference's settling alone, not the mirror ratio or any difference between
+orientations, so it was left.
+
+**Output resistance of the plate drive.** The drawn plate bias with the
+spin switch and the bench plate gives 37.0, 26.2 and 39.8 kohm at tt,
+ss_cold and ff_hot (plate_drive), and 22.8 kohm at ff, 1.62 V, 125 C, the
+worst crossing of those run. The row asks 18 kohm: the chopped goal of
+10 uT at three sigma leaves 2.9 uT of sigma to the four orientation
+currents, which allows 0.072 % of current a mV of cascode threshold, and
+the largest product of that sensitivity and the output resistance in
+section 1.1 is 1.25 % kohm/mV, at ss_cold.
+
+**A fraction of a femtofarad decided the comparator.** Early drawings of the
+comparator put 0.1 to 0.3 fF more on outp than on outn, or coupled outp more
+to one qualifier node than outn to its twin, and at ss_cold every 1 mV input
+was decided the same way. The input pair and both latch pairs are now cross
+quads (two fingers each, written with nf = 2 at the same width), the halves
+are mirror images with supply shields between twin tracks, and outp and outn
+differ by 0.07 fF in 22.9 fF.
+
+**The drawn comparator decides too slowly at ss_cold.** The extracted
+comparator, loaded by the select drivers and DOUT inverter that Q and QB
+drive, decides 1 mV in 3.53 ns at tt against 1.49 ns for the schematic, and
+in 5.29 ns at ss_cold against the project's own 5 ns. Deleting the wiring
+capacitance of the latch nodes from a copy of the extraction recovers about
+3 ns, so the long outp and outn straps across the four core rows set it.
+Narrower tracks and a tighter pitch (6.09 to 5.69 ns), a shorter band offset
+(5.41 ns) and the PMOS buffers beside the NMOS qualifiers (5.29 ns) have not
+met it; a 0.3 um strap reached 5.18 ns but broke DRC. The channel's strobe
+at ss_cold lasts about 3.2 ns, so this drawing cannot replace the schematic
+in the channel until the latch nodes are shortened, for example by sharing
+tracks between the gate band of one row and the strip band of the next.
+
 2. Simulation
 =============
 
@@ -953,6 +1007,10 @@ commit before it, with the same readings, took 45.6 minutes, so the machine
 alone moves the time about threefold. The cascode fault's model bench still
 reruns the block runs and the model at every corner after the spec check,
 22 minutes of run 8's tail.
+
+**Drawn comparator.** The extracted comparator decides 1 mV in 5.29 ns at
+ss_cold, against the project's own 5 ns and a channel strobe of about
+3.2 ns there (section 1.7).
 
 **Chopped goal.** The chopped residual at 1 mV of plate offset, mean in
 magnitude plus three sigma, misses the 10 uT goal at tt and ss_cold

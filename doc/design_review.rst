@@ -372,10 +372,14 @@ project. The table gives its findings.
        mismatch read 23.6 uT with the first drawing and 0.93 uT with the
        schematic integrator (signoff sim of the chopped bench, before the
        comparator's store was changed), and 0.28 uT with the redrawn one
-       (make chopped, doc/chopped.rst). The area grew from 104,055 to 110,802 um2. Open
-       for the blocks drawn next: the second integrator, the comparator,
-       the spin switch and the plate bias are still schematics (pending
-       list).
+       (make chopped, doc/chopped.rst). The area grew from 104,055 to
+       110,802 um2. The drawn spin switch's four terminals carry 121.31 to
+       121.36 fF, each within 0.02 fF of its turned twin to every net, and
+       the drawn comparator's outp and outn 22.91 and 22.98 fF (datasheet,
+       section 5). Open for the second integrator, which is not drawn, and
+       for the channel benches, which run the spin switch, plate bias and
+       comparator as schematics (pending list); y1's alternation by phase
+       was not measured again.
    * - M3
      - model_agreement at +100 mT held because the model's offset and span
        errors cancelled.

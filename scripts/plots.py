@@ -228,8 +228,8 @@ def layout_image(gds):
     box = view.cellview(0).cell.dbbox()
     view.zoom_box(box.enlarged(db.DVector(box.width() * 0.02, box.height() * 0.02)))
     view.timer()
-    height = LAYOUT_PIXELS
-    width = max(200, int(height * box.width() / box.height()))
+    scale = LAYOUT_PIXELS / max(box.width(), box.height())
+    width, height = max(200, int(scale * box.width())), max(200, int(scale * box.height()))
     path = OUT / f"{gds.stem}_layout.png"
     view.save_image(str(path), width, height)
     print(f"{gds.stem}_um = {box.width():.1f} x {box.height():.1f}")

@@ -68,6 +68,15 @@ The table gives every row of the locked limits and the project's own rows, with 
 | chop_drive_reversal, own row (mV) | at most 1 | 0.000003 | 0.00001 | 0.0006 | extracted | met |
 | chopped_residual, own row (uT) | at most 16 at tt | 0.28 | | | extracted, logic in Icarus | met |
 
+The spin switch, the plate bias and the comparator are drawn too, each with a configuration of its own (section 5); the channel benches above still run them as schematics with estimated wire loads. Since run 8 the spin switch's schematic holds the held-off dummy fingers at the ends of its cascode diffusion, and the comparator's input pair and latch pairs are written as two fingers each at the same width. The table gives the drawn blocks' figures from run 10 of .ci/run (commit 1fc11d4), extracted.
+
+| Block, row | Limit | tt | ss_cold | ff_hot | Area (um2) | Status |
+|---|---|---|---|---|---|---|
+| first integrator, OTA1 phase margin alone (deg) | at least 60 | 75.7 | 77.5 | 71.2 | 110,802 | met |
+| spin switch, orientation current spread, worst of 3 seeds (%) | at most 0.5 | 0.063 | 0.096 | 0.063 | 8,919 | met |
+| plate bias, drive output resistance (kohm) | at least 18 | 37.0 | 26.2 | 39.8 | 6,123 | met |
+| comparator, decision at 1 mV into its real load (ns) | at most 5 | 3.53 | 5.29 | 2.53 | 3,957 | missed at ss_cold, pending |
+
 offset_sigma was 0.533 mV in run 5, with the matched devices drawn as copies by the instance multiplier, which the kit draws at a single unit's area (design notes, section 1.1). The drawn first integrator covers 110,802 um2, and is DRC and LVS clean in the same run. The channel benches also print the figures below, from the same run. The plate current is the mean over the settled part of each phase.
 
 | Figure | tt | ss_cold | ff_hot |
@@ -111,17 +120,17 @@ Chopping takes the offset from several mT (mean in magnitude plus three sigma 9.
 
 ## 5 Sign-off
 
-The project is judged by `signoff`, the machine's sign-off command, which the project needs and does not carry. `signoff run` takes each configuration in `signoff/`. `signoff/hall_channel.toml` runs every bench at the corners and mismatch samples of the locked limits in `signoff/hall_channel.limits.toml` and holds each figure to its row; `signoff/hall_chopped.toml` holds the chopped mode's rows of the project's own (the chopped zero-field reading and chop_drive's checks of what each set samples) at the same corners, and runs beside the channel's configuration so that its serial chopped reading starts at once, since signoff starts a configuration's benches in the order of its rows, the locked rows first; `signoff/integrator1.toml` checks the drawn first integrator (DRC in the kit's KLayout deck and Magic's full rules, LVS in Magic and netgen, extraction) and holds OTA1's phase margin on the extracted block alone against `signoff/integrator1.limits.toml`. All three simulate the extraction with the parallel fingers of each transistor joined by `layout/parallel_fingers.py`, which signoff checks against the schematic and Magic's capacitance. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet built, which CI prints.
+The project is judged by `signoff`, the machine's sign-off command, which the project needs and does not carry. `signoff run` takes each configuration in `signoff/`. `signoff/hall_channel.toml` runs every bench at the corners and mismatch samples of the locked limits in `signoff/hall_channel.limits.toml` and holds each figure to its row; `signoff/hall_chopped.toml` holds the chopped mode's rows of the project's own (the chopped zero-field reading and chop_drive's checks of what each set samples) at the same corners, and runs beside the channel's configuration so that its serial chopped reading starts at once, since signoff starts a configuration's benches in the order of its rows, the locked rows first; `signoff/integrator1.toml` checks the drawn first integrator (DRC in the kit's KLayout deck and Magic's full rules, LVS in Magic and netgen, extraction) and holds OTA1's phase margin on the extracted block alone against `signoff/integrator1.limits.toml`. `signoff/spin_switch.toml`, `signoff/plate_bias.toml` and `signoff/comparator.toml` make the same layout checks on the other drawn blocks, at the corners of their locked limits files, each with one row of the project's own on the extracted block alone: the spread of the four orientations' plate currents over three seeds, the drive's output resistance, and the decision time at 1 mV. All of them simulate the extraction with the parallel fingers of each transistor joined by `layout/parallel_fingers.py`, which signoff checks against the schematic and Magic's capacitance. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet built, which CI prints.
 
 ## 6 Use
 
 | Command | What it does |
 |---|---|
-| `make setup` | first, on a new machine: installs the Python packages that the scripts and tests import (NumPy, pytest and KLayout's Python module) |
+| `make setup` | first, on a new machine: installs the Python packages that the tests and CI import (NumPy, pytest and KLayout's Python module); `make plots` needs matplotlib as well |
 | `make` | one channel reading at +100 mT at the typical corner, with its figures |
 | `make bench BENCH=span CORNER=ss_cold` | one bench at one corner |
-| `make layout` | draws the first integrator into build/gds/integrator1.gds |
-| `make extract` | the layout, its Magic extraction and the extraction with its fingers joined |
+| `make layout` | draws the first integrator, spin switch, plate bias and comparator into build/gds |
+| `make extract` | the layouts, their Magic extractions and the extractions with their fingers joined |
 | `make unit` | the tests of the reading code, the loop-gain code, the finger joining, the plate model, the block runs and the model sweeps |
 | `make test` | the unit tests, then `signoff run` whole on every configuration |
 | `make crossings` | outside CI: the span at the eight vertices of process, supply and temperature with the passives both ways, and the block benches at the crossings; writes the tables of the design notes, section 4 |
@@ -130,10 +139,10 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 | `make cosim` | compiles the channel logic and its bridge module for the chopped transistor reading |
 | `make chopped` | outside CI: chopped zero-field readings over six seeds at tt and three at ss_cold and ff_hot, at 1 and 5 mV of plate offset, and chopped readings at +-100 mT at tt; writes doc/chopped.rst, about an hour on 8 cores |
 | `make sweeps` | outside CI: the model's long sweeps at tt (transfer, overload and recovery, offset fold against set mismatch, resolution against field, bitstream spectrum), CSV files in `build/sweeps`, about 4 minutes of one core |
-| `make plots` | the datasheet plots in `doc/plots` from the sweeps, the OTA1 loop bench at tt and the drawn first integrator |
+| `make plots` | the datasheet plots in `doc/plots` from the sweeps, the OTA1 loop bench at tt and the four drawn blocks |
 | `bash .ci/run` | installs what the tests use, runs `make test` and prints the pending list |
 
-Run 8 of .ci/run, on a clean clone of commit 79fe273 with an empty HOME and the shared documents beside it, on a machine otherwise idle until its last 33 minutes, when the chopped configuration's own run and the model sweeps ran beside it, took 9,377 s (156 minutes) and ended in SIGNOFF PASS for the channel and for the first integrator, with exit code 0. The channel's spec check took 7,999 s and its five planted faults 1,350 s, nearly all of it the cascode fault, whose model bench reruns the block runs and the model at three corners; the first integrator's configuration, with the layout fault, ran beside it. The run holds 39 channel readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3) and the chopped reading. With every core busy one reading cost 1,016 to 1,496 CPU-seconds; the reading at +100 mT at tt cost 1,353, at 284 accepted time points a microsecond and 5.3e5 Newton iterations. The chopped reading started 114 minutes into the run, after the locked rows' readings had started, and cost 1,207 CPU-seconds, most of it alone on the machine. The chopped mode's rows now run in their own configuration beside the channel's (section 5); that configuration alone, on the files of commit 0f160c1, ended in SIGNOFF PASS, with its spec check in 1,354 s and its planted fault caught in 101 s. The landing run of commit bd6cdc4, with the same readings, took 2,735 s (45.6 minutes) on the landing machine, so the same work ran about three times as slowly on the machine of run 8. The 4-minute target for a reading, the 45-minute limit for CI and the project's own 100-minute budget are missed and stay in the pending list.
+Run 8 of .ci/run, on a clean clone of commit 79fe273 with an empty HOME and the shared documents beside it, on a machine otherwise idle until its last 33 minutes, when the chopped configuration's own run and the model sweeps ran beside it, took 9,377 s (156 minutes) and ended in SIGNOFF PASS for the channel and for the first integrator, with exit code 0. The channel's spec check took 7,999 s and its five planted faults 1,350 s, nearly all of it the cascode fault, whose model bench reruns the block runs and the model at three corners; the first integrator's configuration, with the layout fault, ran beside it. The run holds 39 channel readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3) and the chopped reading. With every core busy one reading cost 1,016 to 1,496 CPU-seconds; the reading at +100 mT at tt cost 1,353, at 284 accepted time points a microsecond and 5.3e5 Newton iterations. The chopped reading started 114 minutes into the run, after the locked rows' readings had started, and cost 1,207 CPU-seconds, most of it alone on the machine. The chopped mode's rows now run in their own configuration beside the channel's (section 5); that configuration alone, on the files of commit 0f160c1, ended in SIGNOFF PASS, with its spec check in 1,354 s and its planted fault caught in 101 s. The landing run of commit bd6cdc4, with the same readings, took 2,735 s (45.6 minutes) on the landing machine, so the same work ran about three times as slowly on the machine of run 8; that landing run failed, with exit code 2, because the patch of the planted fault ota_sink_area no longer applied to the redrawn layout script (design notes, section 2), and run 8 is the first run with the patches redrawn. The 4-minute target for a reading, the 45-minute limit for CI and the project's own 100-minute budget are missed and stay in the pending list.
 
 Run 5, on commit 5e2d725, took 5,618 s (93.6 minutes), with the reading at +100 mT at tt at 1,171 CPU-seconds with every core busy. Run 4, on commit d9d77bf, passed all 15 items of the channel's specification after 5,418 s, but its landing run did not finish within two hours: the planted cascode fault was judged on the model bench, so it reran three transistor readings after the spec check. The row ota1_gain now reads the bench model_fit, the same block runs and model without the transistor reading.
 
