@@ -5,7 +5,7 @@
 
 import sys
 
-from kit import STRAP, STRIP, Row, label, row_width, start, via, wire, write
+from kit import STRAP, STRIP, Row, flipped, label, rename, row_width, start, via, wire, write
 
 CENTRE = 60.0
 ROW_GAP = 0.7       # between the rows of one line, so that their wells merge
@@ -91,15 +91,6 @@ INNER = [("outp", "outn", 1.25), ("dp", "dn", 2.5), ("INP", "INN", 3.75), ("stro
 MIDDLE = [("tail", 0.0), ("held", -2.25), ("QB", -0.75), ("Q", 0.75), ("clear", 2.25)]
 OUTER = [("outp_lo", "outn_lo"), ("VSS", "VSS"), ("outp_lob", "outn_lob"), ("VDD", "VDD"), ("set_b", "outn_b"),
          ("VSS", "VSS"), ("clrq", "VSS")]
-
-
-def flipped(islands):
-    return [(width, length, gates[::-1], strips[::-1]) for width, length, gates, strips in islands[::-1]]
-
-
-def rename(islands, names):
-    return [(width, length, [names.get(net, net) for net in gates], [names.get(net, net) for net in strips])
-            for width, length, gates, strips in islands]
 
 
 def as_islands(core):

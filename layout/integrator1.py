@@ -5,8 +5,8 @@
 
 import sys
 
-from kit import (PITCH_X, PITCH_Y, PLATE, Row, band_height, bus_ends, capacitors, join, label, row_width, shields,
-                 start, write)
+from kit import (PITCH_X, PITCH_Y, PLATE, Row, band_height, bus_ends, capacitors, flipped, join, label, rename,
+                 row_width, shields, start, write)
 
 
 # ============================================================================
@@ -61,15 +61,6 @@ SIDE_N = {"topp": "topn", "foldp": "foldn", "OUTP": "OUTN", "al_p": "al_n", "ar_
 def single(width, device):
     """One-finger switch islands from (drain, gate, source) triples."""
     return [(width, 0.15, [gate], [drain, source]) for drain, gate, source in device]
-
-
-def flipped(islands):
-    return [(width, length, gates[::-1], strips[::-1]) for width, length, gates, strips in islands[::-1]]
-
-
-def rename(islands, names):
-    return [(width, length, [names.get(net, net) for net in gates], [names.get(net, net) for net in strips])
-            for width, length, gates, strips in islands]
 
 
 def build():

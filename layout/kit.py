@@ -1,11 +1,7 @@
-#!/usr/bin/env python3
 # ============================================================================
-# kit.py  sky130 primitives that every block's layout script draws with:
-#         shapes, cuts and vias, labels, a transistor row with its ties,
-#         met2 track bands and met3 straps, MIM units with dummies
+# kit.py  sky130 layout primitives shared by every block script
 # ============================================================================
 
-import sys
 from collections import defaultdict
 from pathlib import Path
 
@@ -185,6 +181,25 @@ def row_width(islands, gap=1.0, tap_every=None):
                for item in sequence(islands, tap_every)) - gap
 
 
+def connect(pins, tracks, toward):
+    """met1 jogs from the pins facing toward to the far track of a band, with a via on each pin's own track."""
+    last = tracks.ends[1]
+    for pin in pins:
+        if pin.toward == toward and pin.net in tracks:
+            wire("met1", pin.x, pin.y, pin.x, last + toward * 0.16, STRIP)
+            via(pin.x, tracks[pin.net], "met1", "met2")
+
+
+def flipped(islands):
+    """A row's islands in mirror image."""
+    return [(width, length, gates[::-1], strips[::-1]) for width, length, gates, strips in islands[::-1]]
+
+
+def rename(islands, names):
+    return [(width, length, [names.get(net, net) for net in gates], [names.get(net, net) for net in strips])
+            for width, length, gates, strips in islands]
+
+
 class Row:
     """Islands of fingers side by side, with columns of body ties between.
 
@@ -246,10 +261,7 @@ class Row:
             for net in item if isinstance(item, tuple) else (item,):
                 tracks.add(net, y)
         tracks.ends = (start, y)
-        for pin in self.pins:
-            if pin.toward == toward and pin.net in tracks:
-                wire("met1", pin.x, pin.y, pin.x, y + toward * 0.16, STRIP)
-                via(pin.x, tracks[pin.net], "met1", "met2")
+        connect(self.pins, tracks, toward)
         return tracks, y + toward * (TRACK_PITCH - TRACK / 2)
 
 

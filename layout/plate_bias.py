@@ -5,7 +5,7 @@
 
 import sys
 
-from kit import CHANNEL, PITCH_X, PITCH_Y, PLATE, STRIP, Row, join, label, start, unit, via, wire, write
+from kit import CHANNEL, PITCH_X, PITCH_Y, PLATE, Row, connect, join, label, start, unit, via, wire, write
 
 
 # ============================================================================
@@ -35,15 +35,6 @@ def drain(pair):
     if pair == TAP:
         return "ntap"
     return "refc" if pair in REFERENCE else "PMIR"
-
-
-def reach(pins, tracks, toward):
-    """met1 jogs from the pins facing toward to the far track of a band, with a via on each pin's own track."""
-    last = tracks.ends[1]
-    for pin in pins:
-        if pin.toward == toward and pin.net in tracks:
-            wire("met1", pin.x, pin.y, pin.x, last + toward * 0.16, STRIP)
-            via(pin.x, tracks[pin.net], "met1", "met2")
 
 
 def build():
@@ -76,7 +67,7 @@ def build():
     for row in (bias, sink):
         row.band(STRIP_NETS, False, left, right)
     gate_tracks, _ = mirror.band(GATE_NETS, True, left, right)
-    reach(bias.pins + sink.pins, gate_tracks, 1)
+    connect(bias.pins + sink.pins, gate_tracks, 1)
 
     # ------------------------------------------------------------------------
     # Decoupling capacitors

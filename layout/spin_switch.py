@@ -5,8 +5,8 @@
 
 import sys
 
-from kit import (BAND_OFFSET, SD, STRIP, TRACK, TRACK_PITCH, Row, Tracks, band_height, box, join, label, row_width,
-                 start, via, wire, write)
+from kit import (BAND_OFFSET, SD, TRACK, TRACK_PITCH, Row, Tracks, band_height, box, connect, join, label, row_width,
+                 start, wire, write)
 
 
 # ============================================================================
@@ -122,10 +122,7 @@ def pieces_band(row, items, gates, full, array_span, copy_spans):
             wire("met2", x1, y, x2, y, TRACK)
             tracks.add(net, y)
     tracks.ends = (start_y, y)
-    for pin in row.pins:
-        if pin.toward == toward and pin.net in tracks:
-            wire("met1", pin.x, pin.y, pin.x, y + toward * 0.16, STRIP)
-            via(pin.x, tracks[pin.net], "met1", "met2")
+    connect(row.pins, tracks, toward)
     return tracks, y + toward * (TRACK_PITCH - TRACK / 2)
 
 
