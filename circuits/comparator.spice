@@ -16,18 +16,15 @@ Xstrobe_n  strobe_b STROBE VSS VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 nf=
 * ----------------------------------------------------------------------------
 Xtail      tail  strobe_b VDD  VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ slow enough for the input pair to integrate at ff_hot
 
-* The input pair and both latch pairs are two fingers each, written with nf,
-* which the layout draws as cross quads.
-
 * input pair, crossed so that outp rises when INP is above INN
-Xin_p      dn    INP   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=2 as=0.87  ad=0.87  ps=6.58  pd=6.58   $ lvt for 0.60 V at ss_cold, narrow for kickback
-Xin_n      dp    INN   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=2 as=0.87  ad=0.87  ps=6.58  pd=6.58
+Xin_p      dn    INP   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58   $ lvt for 0.60 V at ss_cold, narrow for kickback
+Xin_n      dp    INN   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58
 
 * cross-coupled pairs
-Xlatch_pp  outp  outn  dp    VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=2 as=0.87  ad=0.87  ps=6.58  pd=6.58   $ lvt, conducts while dp is still near 1 V
-Xlatch_pn  outn  outp  dn    VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=2 as=0.87  ad=0.87  ps=6.58  pd=6.58
-Xlatch_np  outp  outn  VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=2 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ regeneration well inside 5 ns at ss_cold
-Xlatch_nn  outn  outp  VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=2 as=0.29  ad=0.29  ps=2.58  pd=2.58
+Xlatch_pp  outp  outn  dp    VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58   $ lvt, conducts while dp is still near 1 V
+Xlatch_pn  outn  outp  dn    VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58
+Xlatch_np  outp  outn  VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ regeneration well inside 5 ns at ss_cold
+Xlatch_nn  outn  outp  VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
 
 * reset switches
 Xreset_op  outp  strobe_b VSS VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ clears in about 1 ns of a 440 ns reset

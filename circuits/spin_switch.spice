@@ -34,9 +34,6 @@ Xcasa    H1   gatea PMIR VDD  sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 as=
 Xcasb    H2   gateb PMIR VDD  sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 as=63.8 ad=58 ps=446.38 pd=405.8
 Xcasc    H3   gatec PMIR VDD  sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 as=63.8 ad=58 ps=446.38 pd=405.8
 Xcasd    H4   gated PMIR VDD  sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 as=63.8 ad=58 ps=446.38 pd=405.8
-* two shorted fingers at each end of the cascodes' common diffusion, held
-* off, so that no working finger lies at the edge of the diffusion
-Xcasdummy PMIR VDD   PMIR VDD  sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 nf=4  as=20   ad=20 ps=82     pd=40
 
 Xgatea   DRVA gatea VBC VDD VSS  spin_switch_gate
 Xgateb   DRVB gateb VBC VDD VSS  spin_switch_gate

@@ -59,13 +59,22 @@ OWN = {"DRV": lambda letter: "DRV" + letter.upper(), "drvb": lambda letter: "drv
        "gate": lambda letter: "gate" + letter}
 
 
-def array(units, width, length, gate_of, source, dummy_gate):
-    """One island of two-finger units about their drains, DUMMIES shorted gates at each end."""
-    gates = [dummy_gate] * DUMMIES + [gate_of[unit] for unit in units for _ in range(2)] + [dummy_gate] * DUMMIES
-    strips = [source] * (DUMMIES + 1)
+def array(units, width, length, gate_of, source, dummy):
+    """Islands of two-finger units about their drains, with DUMMIES fingers wholly on dummy at each end.
+
+    Dummies on the units' source share their diffusion. Others stand apart,
+    since a dummy finger beside a source strip would be an off device
+    between the source and the dummy net, which LVS keeps.
+    """
+    gates = [gate_of[unit] for unit in units for _ in range(2)]
+    strips = [source]
     for unit in units:
         strips += [f"H{unit}", source]
-    return width, length, gates, strips + [source] * DUMMIES
+    if dummy == source:
+        return [(width, length, [dummy] * DUMMIES + gates + [dummy] * DUMMIES,
+                 [dummy] * DUMMIES + strips + [dummy] * DUMMIES)]
+    end = (width, length, [dummy] * DUMMIES, [dummy] * (DUMMIES + 1))
+    return [end, (width, length, gates, strips), end]
 
 
 def driver_copies(letters, kind):
@@ -131,9 +140,9 @@ def build():
     switches = array(SWITCH_UNITS, SWITCH_WIDTH, SWITCH_LENGTH, SWITCH_GATE, "VSS", "VSS")
     # a margin on the left for the terminal straps
     cascode_x = 12.0
-    cascode_right = cascode_x + row_width([cascodes])
+    cascode_right = cascode_x + row_width(cascodes)
     centre = (cascode_x + cascode_right) / 2
-    switch_x = centre - row_width([switches]) / 2
+    switch_x = centre - row_width(switches) / 2
     driver_x = cascode_right + 0.75
     right = driver_x + 4 * COPY_PITCH + 6.0
     full = (0.0, right)
@@ -145,7 +154,7 @@ def build():
     # Drive-low switches and the n half of the drivers
     # ------------------------------------------------------------------------
     edge = band_height(SWITCH_GATES) + 0.55 + SWITCH_WIDTH
-    switch_row = Row(switch_x, edge, "n", [switches], up=False)
+    switch_row = Row(switch_x, edge, "n", switches, up=False)
     islands = driver_copies(LETTERS, "n")
     driver_n = Row(driver_x, edge, "n", islands, up=False, gap=DRIVER_GAP_N, tap_every=2)
     switch_row.pins += driver_n.pins
@@ -156,8 +165,9 @@ def build():
     # Switched cascodes and the p half of the drivers
     # ------------------------------------------------------------------------
     edge = cursor + 0.5 + band_height(CASCODE_NETS)
-    cascode_row = Row(cascode_x, edge, "p", [cascodes], up=True, ring=True)
-    lvt(cascode_x + 1.5, edge, CASCODE_WIDTH, CASCODE_LENGTH, len(cascodes[2]))
+    cascode_row = Row(cascode_x, edge, "p", cascodes, up=True, ring=True)
+    for x, island in zip(island_starts(cascode_x, cascodes, 1.0, None), cascodes):
+        lvt(x, edge, island[0], island[1], len(island[2]))
     islands = driver_copies(LETTERS, "p")
     driver_p = Row(driver_x, edge, "p", islands, up=True, gap=DRIVER_GAP_P, tap_every=3)
     # the transmission gates' pfets are lvt, the rest of the p drivers not
