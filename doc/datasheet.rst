@@ -363,13 +363,13 @@ and Magic's full rules, LVS in Magic and netgen, and one row on the
 extracted block alone at the three locked corners. The channel benches use
 the first integrator's extraction; the other three blocks run there as
 schematics with estimated wire loads (section 5.5). The table gives each
-block's area and result in run 10 of .ci/run (commit 1fc11d4).
+block's area and result in run 11 of .ci/run (commit 0fbdc8b).
 
 =================  ==========  =========  ===============================  ===========
 Block              Area (um2)  DRC, LVS   Row                              Result
 =================  ==========  =========  ===============================  ===========
 First integrator   110,802     clean      OTA1 phase margin, at least 60   met
-Spin switch        8,919       clean      orientation current spread       met
+Spin switch        9,130       clean      orientation current spread       met
 Plate bias         6,123       clean      drive output resistance          met
 Comparator         3,957       clean      decision at 1 mV in 5 ns         missed at
                                                                            ss_cold
@@ -392,31 +392,32 @@ between shields, and mirror-image switch, cascode, sink and CMFB rows.
 5.2 Spin switch
 ---------------
 
-The four switched cascodes are one lvt diffusion of 40 two-finger units
-with two shorted dummy fingers at each end, and the four drive-low switches
-one diffusion of 16 units with dummies. The unit orders give every terminal
+The four switched cascodes are one lvt diffusion of 40 two-finger units,
+with an island of two dummy fingers wholly on VDD at each end, and the four
+drive-low switches one diffusion of 16 units with two shorted dummy fingers
+at each end. The unit orders give every terminal
 the same centroid and put every two terminals side by side equally often.
 Each of H1 to H4 has one met2 track of the same length in each band between
 two supply tracks, and the four gate drivers are identical copies. The
-block covers 8,919 um2 (127 um by 70 um). Its row holds the largest
+block covers 9,130 um2 (130 um by 70 um). Its row holds the largest
 difference between the four orientations' plate currents, over their mean,
 with the extracted switch driven by the schematic plate bias and loaded by
 the bench plate, each orientation held static, over three mismatch seeds.
-The table gives the run 10 figures.
+The table gives the run 11 figures.
 
-=========  ===================  ==========================  =======
-Corner     Plate current (mA)   Spread, seeds 1 to 3 (%)    Limit
-=========  ===================  ==========================  =======
-tt         1.035 to 1.042       0.063, 0.026, 0.037         0.5 %
-ss_cold    1.021 to 1.031       0.096, 0.038, 0.056         0.5 %
-ff_hot     1.081 to 1.086       0.063, 0.015, 0.047         0.5 %
-=========  ===================  ==========================  =======
+=========  ==========================  =======
+Corner     Spread, seeds 1 to 3 (%)    Limit
+=========  ==========================  =======
+tt         0.125, 0.016, 0.078         0.5 %
+ss_cold    0.190, 0.023, 0.117         0.5 %
+ff_hot     0.102, 0.011, 0.070         0.5 %
+=========  ==========================  =======
 
-From the extraction, H1 to H4 carry 121.31 to 121.36 fF in all, and each
-terminal's capacitance to every other net lies within 0.02 fF of its
-turned twin's (``layout/coupling_rings.py``). The drive and cascode-gate
-nets of orientation B and D carry about 1 fF more to the supplies, since
-terminal 4 holds both ends of each array.
+From the extraction, H1 to H4 carry 122.30 to 122.35 fF in all, and each
+terminal's capacitance to every other net lies within 0.05 fF of its
+turned twin's (``layout/coupling_rings.py``). DRVB and gated carry about
+1 fF more to VSS than their twins, since terminal 4 holds both ends of each
+array.
 
 .. image:: plots/spin_switch_layout.png
 
@@ -429,7 +430,7 @@ and one reference-cascode finger at each end, and the four decoupling MIM
 units stand beside the cascode bias. The block covers 6,123 um2 (189 um by
 32 um). Its row holds the output resistance at the driven terminal, with
 the extracted plate bias loaded by the schematic spin switch and the bench
-plate, in each orientation. The table gives the run 10 figures; the four
+plate, in each orientation. The table gives the run 11 figures; the four
 orientations read alike, since the schematic switch carries no mismatch.
 
 =========  ====================  ==================  ==================  =========
@@ -446,7 +447,8 @@ ff_hot     39.8                  1.073               0.342               18 kohm
 5.4 Comparator
 --------------
 
-The input pair and both latch pairs are cross quads, and the two halves are
+The input pair and both latch pairs are cross quads of two fingers each,
+which LVS merges into the schematic's single devices, and the two halves are
 mirror images with supply shields between twin tracks, so outp and outn
 couple 22.91 and 22.98 fF in all, dp and dn 9.86 and 9.87 fF
 (``layout/coupling_pairs.py --block comparator``). The block covers

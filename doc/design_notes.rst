@@ -686,9 +686,9 @@ orders drawn (4211324134233432413214142312231421213434 for the cascodes,
 terminals side by side equally often; the cascode gates now couple 6.57 to
 6.60 fF. Terminal 4 holds both ends of each array, so DRVB and gated carry
 about 1 fF more to VSS and VDD than their twins; that moves edges only, not
-the static currents. The end dummies of the cascode diffusion share a PMIR
-strip with the first unit, so they are a device LVS keeps, written into the
-schematic as Xcasdummy, held off with its gate at VDD.
+the static currents. Dummy fingers sharing the cascode diffusion would
+join a PMIR strip, an off device that LVS keeps, so the cascode dummies
+stand in islands of their own wholly on VDD, which LVS drops.
 
 **The reference drain of the plate mirror couples more per finger.** refc
 reaches the cascode fingers at both ends of the row for a tenth of the
@@ -706,11 +706,26 @@ currents, which allows 0.072 % of current a mV of cascode threshold, and
 the largest product of that sensitivity and the output resistance in
 section 1.1 is 1.25 % kohm/mV, at ss_cold.
 
+**A schematic change for the layout moved the channel's draws.** For the
+drawn blocks the comparator's input pair and latch pairs were first written
+with nf = 2 at the same width, and a held-off dummy device was added to the
+spin switch for the end fingers of its cascode diffusion. In run 10 of
+.ci/run, offset_fold at ff_hot, sample 2, then decided y2 of -40 to -43 mV
+as positive 14 times in the record without plate offset and 15 times with
+it, so the comparator tripped near -43 mV and the reading was refused. The
+nf change moves the comparator's devices into other size bins of the kit's
+models, and the added device shifts every later mismatch draw of the seed;
+which of the two set the trip point was not separated. Neither is needed for
+LVS, which merges the drawn fingers and drops shorted dummies, so both
+schematics are again those of run 8 and the cascode dummies are drawn on VDD
+alone. A comparator offset of that size under some draw is not excluded by
+the seeds run so far.
+
 **A fraction of a femtofarad decided the comparator.** Early drawings of the
 comparator put 0.1 to 0.3 fF more on outp than on outn, or coupled outp more
 to one qualifier node than outn to its twin, and at ss_cold every 1 mV input
 was decided the same way. The input pair and both latch pairs are now cross
-quads (two fingers each, written with nf = 2 at the same width), the halves
+quads (two fingers each, which LVS merges into the schematic's one), the halves
 are mirror images with supply shields between twin tracks, and outp and outn
 differ by 0.07 fF in 22.9 fF.
 

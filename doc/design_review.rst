@@ -373,8 +373,8 @@ project. The table gives its findings.
        schematic integrator (signoff sim of the chopped bench, before the
        comparator's store was changed), and 0.28 uT with the redrawn one
        (make chopped, doc/chopped.rst). The area grew from 104,055 to
-       110,802 um2. The drawn spin switch's four terminals carry 121.31 to
-       121.36 fF, each within 0.02 fF of its turned twin to every net, and
+       110,802 um2. The drawn spin switch's four terminals carry 122.30 to
+       122.35 fF, each within 0.05 fF of its turned twin to every net, and
        the drawn comparator's outp and outn 22.91 and 22.98 fF (datasheet,
        section 5). Open for the second integrator, which is not drawn, and
        for the channel benches, which run the spin switch, plate bias and

@@ -68,12 +68,12 @@ The table gives every row of the locked limits and the project's own rows, with 
 | chop_drive_reversal, own row (mV) | at most 1 | 0.000003 | 0.00001 | 0.0006 | extracted | met |
 | chopped_residual, own row (uT) | at most 16 at tt | 0.28 | | | extracted, logic in Icarus | met |
 
-The spin switch, the plate bias and the comparator are drawn too, each with a configuration of its own (section 5); the channel benches above still run them as schematics with estimated wire loads. Since run 8 the spin switch's schematic holds the held-off dummy fingers at the ends of its cascode diffusion, and the comparator's input pair and latch pairs are written as two fingers each at the same width. The table gives the drawn blocks' figures from run 10 of .ci/run (commit 1fc11d4), extracted.
+The spin switch, the plate bias and the comparator are drawn too, each with a configuration of its own (section 5); the channel benches above still run them as schematics with estimated wire loads. The channel's netlists are those of run 8: the drawn comparator's two fingers a pair and the spin switch's dummy islands need no change to the schematics, which LVS matches after merging parallel fingers and dropping shorted dummies. The table gives the drawn blocks' figures from run 11 of .ci/run (commit 0fbdc8b), extracted; the comparator's are from run 10 (commit 1fc11d4), whose comparator layout and bench are the same.
 
 | Block, row | Limit | tt | ss_cold | ff_hot | Area (um2) | Status |
 |---|---|---|---|---|---|---|
 | first integrator, OTA1 phase margin alone (deg) | at least 60 | 75.7 | 77.5 | 71.2 | 110,802 | met |
-| spin switch, orientation current spread, worst of 3 seeds (%) | at most 0.5 | 0.063 | 0.096 | 0.063 | 8,919 | met |
+| spin switch, orientation current spread, worst of 3 seeds (%) | at most 0.5 | 0.125 | 0.190 | 0.102 | 9,130 | met |
 | plate bias, drive output resistance (kohm) | at least 18 | 37.0 | 26.2 | 39.8 | 6,123 | met |
 | comparator, decision at 1 mV into its real load (ns) | at most 5 | 3.53 | 5.29 | 2.53 | 3,957 | missed at ss_cold, pending |
 
