@@ -15,6 +15,7 @@ TRACK_PITCH = 0.6   # narrow tracks, so that the latch straps stay short
 CORE_REACH = 2.5    # pins further out take a latch node's outer track
 OFFSET = 0.4        # from a row to its first track
 WIRE = 0.32         # every track, as wide as a via's pad
+LATCH_WIDTH = 0.3   # the latch node straps, on met4
 
 # names in the mirror image: the N side of the P side
 SIDE_N = {"outp": "outn", "dp": "dn", "INP": "INN", "set_b": "outn_b", "outp_lo": "outn_lo",
@@ -49,7 +50,9 @@ LINES = [
      "strips": ["VSS", "held", "clrq", "clear", "QB", "Q"],
      "gates": ["held", "QB", "clear", "outn_b"]},
 
-    # qualifiers, set buffers and the store's clear qualifier, with their twins
+    # qualifiers, set buffers and the store's clear qualifier, with their twins; the
+    # buffers' latch node track lies nearest the row, as their gate jogs are the
+    # longest of the line
     {"kind": "n", "core": (LATCH_R, False),
      "segments": [([(1.0, 0.15, ["outp"], ["outp_lo", "VSS"])], True),
                   ([(1.5, 0.15, ["outp_lo"], ["clrq", "VSS"]), (0.42, 0.15, ["outp_lo"], ["outp_lob", "VSS"]),
@@ -58,7 +61,7 @@ LINES = [
                     (2.0, 0.15, ["outp"], ["set_b", "VDD"])], False, "p")],
      "strips": ["VSS", "outp", "outn", "VSS", ("outp_lo", "outn_lo"), "VSS", ("outp_lob", "outn_lob"),
                 ("set_b", "outn_b"), "VSS", ("clrq", "VSS"), "VDD"],
-     "gates": ["VSS", "outn", "outp", "VSS", ("outp", "outn"), ("outp_lo", "outn_lo")]},
+     "gates": [("outp", "outn"), "VSS", "outn", "outp", "VSS", ("outp_lo", "outn_lo")]},
 
     # the other halves of the PMOS cross quads
     {"kind": "p", "core": (CORE_L, True),
@@ -76,7 +79,7 @@ LINES = [
     {"kind": "n", "core": (LATCH_N, False),
      "segments": [([(0.75, 0.15, ["STROBE"], ["strobe_b", "VSS"]),
                     (0.5, 0.15, ["strobe_b", "strobe_b"], ["dp", "VSS", "outp"])], False)],
-     "strips": ["VSS", "outp", "outn", "VSS", ("outp", "outn"), ("dp", "dn"), "VSS", "strobe_b"],
+     "strips": [("outp", "outn"), ("dp", "dn"), "VSS", "outp", "outn", "VSS", "strobe_b"],
      "gates": ["VSS", "outn", "outp", "VSS", "strobe_b", "STROBE"]},
 ]
 
@@ -134,9 +137,9 @@ def band(row, order, gates, straps):
     a net of a pair on tracks of their own runs as far as its twin mirrored,
     so both see the same neighbours. Nets of the two sides share a track. A
     supply named again is a shield between its straps, and a latch node
-    named again takes the pins beyond the core island, so that its core
-    track stays short. Each jog stops at its own track. Returns the band and
-    the far edge of its last track.
+    named both alone and in a pair takes the pins beyond the core island on
+    the pair's track, so that its own track stays short. Each jog stops at
+    its own track. Returns the band and the far edge of its last track.
     """
     toward = 1 if gates else -1
     start = (row.far if gates else row.edge) + toward * (OFFSET + WIRE / 2)
@@ -148,8 +151,10 @@ def band(row, order, gates, straps):
                 mirrors.append((net, y, item[0]))
             elif net in ("VDD", "VSS") and net in lanes:
                 shields.append((net, y))
-            elif net in lanes:
+            elif net in lanes and isinstance(item, tuple):
                 outer[net] = y
+            elif net in lanes:
+                outer[net], lanes[net] = lanes[net], y
             else:
                 lanes[net] = y
     points = {(net, y): list(straps.get(net, ())) for net, y in list(lanes.items()) + list(outer.items())}
@@ -180,13 +185,18 @@ def band(row, order, gates, straps):
 
 
 def strap(x, net, bands, ends):
-    """A met3 strap from the first to the last track of the nets in ends, with a via on each track of net."""
+    """A strap from the first to the last track of the nets in ends, with a via on each track of net.
+
+    The latch nodes take narrow met4, further than met3 from the substrate
+    and from the tracks below, since their wiring sets the decision time.
+    """
     ys = [y for band in bands for name, y, _, _ in band.segments if name in ends]
-    wire("met3", x, min(ys) - 0.3, x, max(ys) + 0.3, STRAP)
+    metal, width = ("met4", LATCH_WIDTH) if net in ("outp", "outn") else ("met3", STRAP)
+    wire(metal, x, min(ys) - 0.3, x, max(ys) + 0.3, width)
     for band in bands:
         for name, y, x1, x2 in band.segments:
             if name == net and x1 < x < x2 and min(ys) <= y <= max(ys):
-                via(x, y, "met2", "met3")
+                via(x, y, "met2", metal)
 
 
 def strap_places():
