@@ -363,7 +363,8 @@ and Magic's full rules, LVS in Magic and netgen, and one row on the
 extracted block alone at the three locked corners. The channel benches use
 the first integrator's extraction; the other three blocks run there as
 schematics with estimated wire loads (section 5.5). The table gives each
-block's area and result in run 11 of .ci/run (commit 0fbdc8b).
+block's area and result in run 11 of .ci/run (commit 0fbdc8b), the
+comparator's in a run of its configuration alone at commit 6683e3b.
 
 =================  ==========  =========  ===============================  ===========
 Block              Area (um2)  DRC, LVS   Row                              Result
@@ -371,8 +372,7 @@ Block              Area (um2)  DRC, LVS   Row                              Resul
 First integrator   110,802     clean      OTA1 phase margin, at least 60   met
 Spin switch        9,130       clean      orientation current spread       met
 Plate bias         6,123       clean      drive output resistance          met
-Comparator         3,957       clean      decision at 1 mV in 5 ns         missed at
-                                                                           ss_cold
+Comparator         3,924       clean      decision at 1 mV in 5 ns         met
 =================  ==========  =========  ===============================  ===========
 
 5.1 First integrator
@@ -449,16 +449,18 @@ ff_hot     39.8                  1.073               0.342               18 kohm
 
 The input pair and both latch pairs are cross quads of two fingers each,
 which LVS merges into the schematic's single devices, and the two halves are
-mirror images with supply shields between twin tracks, so outp and outn
-couple 22.91 and 22.98 fF in all, dp and dn 9.86 and 9.87 fF
-(``layout/coupling_pairs.py --block comparator``). The block covers
-3,957 um2 (55 um by 72 um). Its row holds the time from the strobe to a
-full decision at 1 mV of either sign, with the select drivers and DOUT
-inverter that Q and QB drive as load. It decides in 3.53, 5.29 and 2.53 ns
-at tt, ss_cold and ff_hot (run 10) against 5 ns, with no wrong decision;
-the schematic decides in 1.49 ns at tt. The miss at ss_cold stays in the
-pending list, and the drawing is not used in the channel, whose strobe
-lasts about 3.2 ns at ss_cold.
+mirror images with supply shields between twin tracks. The latch nodes run
+on 0.3 um met4 straps. outp and outn couple 19.09 and 19.15 fF in all, dp
+and dn 9.45 and 9.46 fF (``layout/coupling_pairs.py --block comparator``).
+The block covers 3,924 um2 (55 um by 71 um). Its row holds the time from
+the strobe to a full decision at 1 mV of either sign, with the select
+drivers and DOUT inverter that Q and QB drive as load. It decides in 3.30,
+4.58 and 2.42 ns at tt, ss_cold and ff_hot against 5 ns, with no wrong
+decision (``signoff run signoff/comparator.toml`` at commit 6683e3b); the
+schematic decides in 1.49 ns at tt. A positive decision takes about 0.3 ns
+longer than a negative one at tt, so some imbalance between outp and outn
+remains that the coupling totals do not show. The drawing is not used in
+the channel, whose strobe lasts about 3.2 ns at ss_cold.
 
 .. image:: plots/comparator_layout.png
 

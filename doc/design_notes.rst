@@ -729,18 +729,24 @@ quads (two fingers each, which LVS merges into the schematic's one), the halves
 are mirror images with supply shields between twin tracks, and outp and outn
 differ by 0.07 fF in 22.9 fF.
 
-**The drawn comparator decides too slowly at ss_cold.** The extracted
+**The drawn comparator decided too slowly at ss_cold.** The extracted
 comparator, loaded by the select drivers and DOUT inverter that Q and QB
-drive, decides 1 mV in 3.53 ns at tt against 1.49 ns for the schematic, and
-in 5.29 ns at ss_cold against the project's own 5 ns. Deleting the wiring
-capacitance of the latch nodes from a copy of the extraction recovers about
-3 ns, so the long outp and outn straps across the four core rows set it.
-Narrower tracks and a tighter pitch (6.09 to 5.69 ns), a shorter band offset
-(5.41 ns) and the PMOS buffers beside the NMOS qualifiers (5.29 ns) have not
-met it; a 0.3 um strap reached 5.18 ns but broke DRC. The channel's strobe
-at ss_cold lasts about 3.2 ns, so this drawing cannot replace the schematic
-in the channel until the latch nodes are shortened, for example by sharing
-tracks between the gate band of one row and the strip band of the next.
+drive, first decided 1 mV in 3.53 ns at tt against 1.49 ns for the
+schematic, and in 5.29 ns at ss_cold against the project's own 5 ns.
+Deleting the wiring capacitance of the latch nodes from a copy of the
+extraction recovered about 3 ns, so the long outp and outn straps across
+the four core rows set it. Narrower tracks and a tighter pitch (6.09 to
+5.69 ns), a shorter band offset (5.41 ns) and the PMOS buffers beside the
+NMOS qualifiers (5.29 ns) did not meet it. The latch straps moved to met4
+at 0.3 um, the shared outp/outn track nearest the qualifier row, whose
+buffers had the longest gate jogs, and the shared tracks first in the top
+NMOS strip band bring outp to 19.09 fF and the decision to 3.30, 4.58 and
+2.42 ns at tt, ss_cold and ff_hot. Sharing tracks between the two cross-quad
+lines, or dropping the row-side shield of the PMOS gate bands, unbalanced
+outp and outn by 0.14 to 0.38 fF and was reverted. The channel's strobe at
+ss_cold lasts about 3.2 ns, so the drawing cannot replace the schematic in
+the channel until the two PMOS and the two NMOS lines are restacked as
+pairs; about 9.3 fF of outp's wiring goes to the substrate.
 
 2. Simulation
 =============
@@ -1023,9 +1029,9 @@ alone moves the time about threefold. The cascode fault's model bench still
 reruns the block runs and the model at every corner after the spec check,
 22 minutes of run 8's tail.
 
-**Drawn comparator.** The extracted comparator decides 1 mV in 5.29 ns at
-ss_cold, against the project's own 5 ns and a channel strobe of about
-3.2 ns there (section 1.7).
+**Drawn comparator.** The extracted comparator decides 1 mV in 4.58 ns at
+ss_cold, within the project's own 5 ns but beyond a channel strobe of about
+3.2 ns there, so the channel keeps its schematic (section 1.7).
 
 **Chopped goal.** The chopped residual at 1 mV of plate offset, mean in
 magnitude plus three sigma, misses the 10 uT goal at tt and ss_cold

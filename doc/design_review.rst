@@ -375,7 +375,7 @@ project. The table gives its findings.
        (make chopped, doc/chopped.rst). The area grew from 104,055 to
        110,802 um2. The drawn spin switch's four terminals carry 122.30 to
        122.35 fF, each within 0.05 fF of its turned twin to every net, and
-       the drawn comparator's outp and outn 22.91 and 22.98 fF (datasheet,
+       the drawn comparator's outp and outn 19.09 and 19.15 fF (datasheet,
        section 5). Open for the second integrator, which is not drawn, and
        for the channel benches, which run the spin switch, plate bias and
        comparator as schematics (pending list); y1's alternation by phase

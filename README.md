@@ -68,14 +68,14 @@ The table gives every row of the locked limits and the project's own rows, with 
 | chop_drive_reversal, own row (mV) | at most 1 | 0.000003 | 0.00001 | 0.0006 | extracted | met |
 | chopped_residual, own row (uT) | at most 16 at tt | 0.28 | | | extracted, logic in Icarus | met |
 
-The spin switch, the plate bias and the comparator are drawn too, each with a configuration of its own (section 5); the channel benches above still run them as schematics with estimated wire loads. The channel's netlists are those of run 8: the drawn comparator's two fingers a pair and the spin switch's dummy islands need no change to the schematics, which LVS matches after merging parallel fingers and dropping shorted dummies. The table gives the drawn blocks' figures from run 11 of .ci/run (commit 0fbdc8b), extracted; the comparator's are from run 10 (commit 1fc11d4), whose comparator layout and bench are the same.
+The spin switch, the plate bias and the comparator are drawn too, each with a configuration of its own (section 5); the channel benches above still run them as schematics with estimated wire loads. The channel's netlists are those of run 8: the drawn comparator's two fingers a pair and the spin switch's dummy islands need no change to the schematics, which LVS matches after merging parallel fingers and dropping shorted dummies. The table gives the drawn blocks' figures from run 11 of .ci/run (commit 0fbdc8b), extracted; the comparator's are from `signoff run signoff/comparator.toml` outside .ci/run at commit 6683e3b, which redrew its latch straps after run 11 had started.
 
 | Block, row | Limit | tt | ss_cold | ff_hot | Area (um2) | Status |
 |---|---|---|---|---|---|---|
 | first integrator, OTA1 phase margin alone (deg) | at least 60 | 75.7 | 77.5 | 71.2 | 110,802 | met |
 | spin switch, orientation current spread, worst of 3 seeds (%) | at most 0.5 | 0.125 | 0.190 | 0.102 | 9,130 | met |
 | plate bias, drive output resistance (kohm) | at least 18 | 37.0 | 26.2 | 39.8 | 6,123 | met |
-| comparator, decision at 1 mV into its real load (ns) | at most 5 | 3.53 | 5.29 | 2.53 | 3,957 | missed at ss_cold, pending |
+| comparator, decision at 1 mV into its real load (ns) | at most 5 | 3.30 | 4.58 | 2.42 | 3,924 | met |
 
 offset_sigma was 0.533 mV in run 5, with the matched devices drawn as copies by the instance multiplier, which the kit draws at a single unit's area (design notes, section 1.1). The drawn first integrator covers 110,802 um2, and is DRC and LVS clean in the same run. The channel benches also print the figures below, from the same run. The plate current is the mean over the settled part of each phase.
 
@@ -120,7 +120,7 @@ Chopping takes the offset from several mT (mean in magnitude plus three sigma 9.
 
 ## 5 Sign-off
 
-The project is judged by `signoff`, the machine's sign-off command, which the project needs and does not carry. `signoff run` takes each configuration in `signoff/`. `signoff/hall_channel.toml` runs every bench at the corners and mismatch samples of the locked limits in `signoff/hall_channel.limits.toml` and holds each figure to its row; `signoff/hall_chopped.toml` holds the chopped mode's rows of the project's own (the chopped zero-field reading and chop_drive's checks of what each set samples) at the same corners, and runs beside the channel's configuration so that its serial chopped reading starts at once, since signoff starts a configuration's benches in the order of its rows, the locked rows first; `signoff/integrator1.toml` checks the drawn first integrator (DRC in the kit's KLayout deck and Magic's full rules, LVS in Magic and netgen, extraction) and holds OTA1's phase margin on the extracted block alone against `signoff/integrator1.limits.toml`. `signoff/spin_switch.toml`, `signoff/plate_bias.toml` and `signoff/comparator.toml` make the same layout checks on the other drawn blocks, at the corners of their locked limits files, each with one row of the project's own on the extracted block alone: the spread of the four orientations' plate currents over three seeds, the drive's output resistance, and the decision time at 1 mV. All of them simulate the extraction with the parallel fingers of each transistor joined by `layout/parallel_fingers.py`, which signoff checks against the schematic and Magic's capacitance. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet built, which CI prints.
+The project is judged by `signoff`, the machine's sign-off command, which the project needs and does not carry. `signoff run` takes each configuration in `signoff/`. `signoff/hall_channel.toml` runs every bench at the corners and mismatch samples of the locked limits in `signoff/hall_channel.limits.toml` and holds each figure to its row; `signoff/hall_chopped.toml` holds the chopped mode's rows of the project's own (the chopped zero-field reading and chop_drive's checks of what each set samples) at the same corners, and runs beside the channel's configuration so that its serial chopped reading starts at once, since signoff starts a configuration's benches in the order of its rows, the locked rows first; `signoff/integrator1.toml` checks the drawn first integrator (DRC in the kit's KLayout deck and Magic's full rules, LVS in Magic and netgen, extraction) and holds OTA1's phase margin on the extracted block alone against `signoff/integrator1.limits.toml`. `signoff/spin_switch.toml`, `signoff/plate_bias.toml` and `signoff/comparator.toml` make the same layout checks on the other drawn blocks, at the corners of their locked limits files, each with one row of the project's own on the extracted block alone: the spread of the four orientations' plate currents over three seeds, the drive's output resistance, and the decision time at 1 mV. The drawn comparator meets its own 5 ns but not the channel's strobe of about 3.2 ns at ss_cold, so the channel keeps its schematic. All of them simulate the extraction with the parallel fingers of each transistor joined by `layout/parallel_fingers.py`, which signoff checks against the schematic and Magic's capacitance. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet built, which CI prints.
 
 ## 6 Use
 
