@@ -40,7 +40,7 @@ A reading in mT is d dV / (S I), from the decimated value d in -1 to +1 after 51
 
 ## 3 Results
 
-The table gives every row of the locked limits and the project's own rows, with the figure measured at each corner where the row asks for it. Every figure comes from run 8 of .ci/run on a clean clone of commit 79fe273 (section 6), with the first integrator extracted from its layout and the other blocks as schematics with estimated wire loads. In that commit the chopped mode's rows were still part of the channel's configuration; they now have one of their own (section 5). The datasheet, doc/datasheet.rst, gives the same figures with the model's parameters, its sweeps and the logic's timing.
+The table gives every row of the locked limits and the project's own rows, with the figure measured at each corner where the row asks for it. Every figure comes from run 8 of .ci/run on a clean clone of commit 79fe273 (section 6), with the first integrator extracted from its layout and the other blocks as schematics with estimated wire loads; run 11, on commit 0fbdc8b with the same channel netlists, printed the same figures for every row. In that commit the chopped mode's rows were still part of the channel's configuration; they now have one of their own (section 5). The datasheet, doc/datasheet.rst, gives the same figures with the model's parameters, its sweeps and the logic's timing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -141,6 +141,8 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 | `make sweeps` | outside CI: the model's long sweeps at tt (transfer, overload and recovery, offset fold against set mismatch, resolution against field, bitstream spectrum), CSV files in `build/sweeps`, about 4 minutes of one core |
 | `make plots` | the datasheet plots in `doc/plots` from the sweeps, the OTA1 loop bench at tt and the four drawn blocks |
 | `bash .ci/run` | installs what the tests use, runs `make test` and prints the pending list |
+
+Run 11 of .ci/run, on a clean clone of commit 0fbdc8b with an empty HOME and the shared documents beside it, took 3,247 s (54.1 minutes) and ended with exit code 0: SIGNOFF PASS for the channel, the chopped mode, the first integrator, the spin switch and the plate bias, and SIGNOFF OPEN for the comparator, whose decision-time row was then on the pending list (the comparator was redrawn at commit 6683e3b, after which its configuration alone ends in SIGNOFF PASS; the later commits, that one and the documents, did not get a whole run of .ci/run). 219 unit tests passed. The channel's spec check took 2,729 s and its four planted faults 490 s; the chopped mode's configuration ran beside it and took 1,013 s for its spec check. The reading at +100 mT at tt cost 514 CPU-seconds with every core busy, and the chopped reading 979, 1.9 ordinary readings. Run 10, on commit 1fc11d4, ended with exit code 2 after 69 minutes: with the comparator's pairs written with two fingers and a dummy device added to the spin switch for the drawn blocks, one of offset_fold's nine readings was refused for wrong decisions (design notes, section 1.7), and both schematic changes were undone for run 11. Run 9 was stopped before its end to make way for run 10.
 
 Run 8 of .ci/run, on a clean clone of commit 79fe273 with an empty HOME and the shared documents beside it, on a machine otherwise idle until its last 33 minutes, when the chopped configuration's own run and the model sweeps ran beside it, took 9,377 s (156 minutes) and ended in SIGNOFF PASS for the channel and for the first integrator, with exit code 0. The channel's spec check took 7,999 s and its five planted faults 1,350 s, nearly all of it the cascode fault, whose model bench reruns the block runs and the model at three corners; the first integrator's configuration, with the layout fault, ran beside it. The run holds 39 channel readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3) and the chopped reading. With every core busy one reading cost 1,016 to 1,496 CPU-seconds; the reading at +100 mT at tt cost 1,353, at 284 accepted time points a microsecond and 5.3e5 Newton iterations. The chopped reading started 114 minutes into the run, after the locked rows' readings had started, and cost 1,207 CPU-seconds, most of it alone on the machine. The chopped mode's rows now run in their own configuration beside the channel's (section 5); that configuration alone, on the files of commit 0f160c1, ended in SIGNOFF PASS, with its spec check in 1,354 s and its planted fault caught in 101 s. The landing run of commit bd6cdc4, with the same readings, took 2,735 s (45.6 minutes) on the landing machine, so the same work ran about three times as slowly on the machine of run 8; that landing run failed, with exit code 2, because the patch of the planted fault ota_sink_area no longer applied to the redrawn layout script (design notes, section 2), and run 8 is the first run with the patches redrawn. The 4-minute target for a reading, the 45-minute limit for CI and the project's own 100-minute budget are missed and stay in the pending list.
 
