@@ -1021,9 +1021,9 @@ the spec check. The row ota1_gain now reads the model's block runs alone
 (bench model_fit), so that fault costs no reading, and the drawn block's
 configuration runs beside the channel's. Each run of .ci/run still holds
 39 readings (span 6, offset_fold 18, ripple 6, offset_sigma 6, model 3), and
-each reading holds about 7.5e4 time points, so a run takes well over an hour
-here; the README gives the time of each CI run. Run 8 took 156 minutes,
-with readings at 1,016 to 1,496 CPU-seconds, while the landing run of the
+each reading holds about 7.5e4 time points; the README gives the time of
+each CI run. Run 11 took 54.1 minutes, with the +100 mT reading at tt at
+514 CPU-seconds. Run 8 took 156 minutes, with readings at 1,016 to 1,496 CPU-seconds, while the landing run of the
 commit before it, with the same readings, took 45.6 minutes, so the machine
 alone moves the time about threefold. The cascode fault's model bench still
 reruns the block runs and the model at every corner after the spec check,

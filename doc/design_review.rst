@@ -421,13 +421,13 @@ project. The table gives its findings.
        which alone had cost ten times the time points.
      - the CPU time of a reading and of a chopped reading and the CI time in
        the README
-     - Open. Run 8 of .ci/run (commit 79fe273) took 156 minutes on a
-       machine where a reading cost 1,016 to 1,496 CPU-seconds with every
-       core busy, against the project's 100; the landing run of commit
-       bd6cdc4, with the same readings, took 45.6 minutes. The chopped
-       reading cost 1,207 CPU-seconds, about one reading, but started 114
-       minutes into run 8, after the locked rows' readings; its rows now run
-       in a configuration of their own beside the channel's (README,
+     - Within the project's 100 minutes, open against the
+       specification's 45. Run 11 of .ci/run (commit 0fbdc8b) took 54.1
+       minutes, with the reading at +100 mT at tt at 514 CPU-seconds and
+       the chopped reading at 979, 1.9 readings; its rows run in a
+       configuration of their own beside the channel's, so the chopped
+       reading starts at once. Run 8 (commit 79fe273) took 156 minutes on
+       a machine where a reading cost 1,016 to 1,496 CPU-seconds (README,
        section 6). Pending rows reading_time and ci_time.
 
 7. Findings of the review of the chopped-mode plan
