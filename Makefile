@@ -21,7 +21,7 @@ LOGIC    := rtl/sinc3_decimator.sv rtl/chop_sequencer.sv rtl/hall_logic.sv
 reading: extract
 	$(SIGNOFF) sim $(CONFIG) reading --corner $(CORNER)
 
-# the Python packages that the scripts and tests import
+# the Python packages that the tests and CI import; make plots needs matplotlib too
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest klayout
 
