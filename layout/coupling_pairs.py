@@ -78,6 +78,15 @@ def read(lines):
     return coupling, nets
 
 
+def load(path, needed):
+    """Capacitances of an extracted netlist, which must name every net of needed."""
+    coupling, nets = read(Path(path).read_text().splitlines())
+    missing = sorted(set(needed) - nets)
+    if missing:
+        raise NetlistError("no net " + ", ".join(missing))
+    return coupling
+
+
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
@@ -179,10 +188,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     groups = BLOCKS[arguments.block]
     try:
-        coupling, nets = read(Path(arguments.netlist).read_text().splitlines())
-        missing = sorted({net for pairs in groups.values() for pair in pairs for net in pair} - nets)
-        if missing:
-            raise NetlistError("no net " + ", ".join(missing))
+        coupling = load(arguments.netlist, {net for pairs in groups.values() for pair in pairs for net in pair})
     except (OSError, UnicodeDecodeError, NetlistError) as error:
         print(f"coupling_pairs: {error}", file=sys.stderr)
         return 1

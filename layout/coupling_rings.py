@@ -14,9 +14,8 @@ every ring (supplies, PMIR, VBC) stay where they are.
 
 import argparse
 import sys
-from pathlib import Path
 
-from coupling_pairs import NetlistError, read
+from coupling_pairs import NetlistError, load
 
 # ----------------------------------------------------------------------------
 # Rings
@@ -83,10 +82,7 @@ def main(argv=None):
     parser.add_argument("netlist", help="extracted netlist")
     arguments = parser.parse_args(argv)
     try:
-        coupling, nets = read(Path(arguments.netlist).read_text().splitlines())
-        missing = sorted({net for ring in RINGS for net in ring} - nets)
-        if missing:
-            raise NetlistError("no net " + ", ".join(missing))
+        coupling = load(arguments.netlist, {net for ring in RINGS for net in ring})
     except (OSError, UnicodeDecodeError, NetlistError) as error:
         print(f"coupling_rings: {error}", file=sys.stderr)
         return 1

@@ -11,9 +11,8 @@ reference's own.
 
 import argparse
 import sys
-from pathlib import Path
 
-from coupling_pairs import NetlistError, read
+from coupling_pairs import NetlistError, load
 
 # ----------------------------------------------------------------------------
 # Pairs
@@ -57,10 +56,7 @@ def main(argv=None):
     parser.add_argument("netlist", help="extracted netlist")
     arguments = parser.parse_args(argv)
     try:
-        coupling, nets = read(Path(arguments.netlist).read_text().splitlines())
-        missing = sorted({net for pair in PAIRS for net in pair[:2]} - nets)
-        if missing:
-            raise NetlistError("no net " + ", ".join(missing))
+        coupling = load(arguments.netlist, {net for pair in PAIRS for net in pair[:2]})
     except (OSError, UnicodeDecodeError, NetlistError) as error:
         print(f"plate_bias_pairs: {error}", file=sys.stderr)
         return 1
